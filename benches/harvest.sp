@@ -1,0 +1,71 @@
+harvest: whole macro from zero charge, calibrated vout and efficiency
+
+.include ../circuits/cal_fsm_cosim.spice
+.include ../circuits/harvester.spice
+.include rf_source.inc
+.include pins.inc
+
+.param pin_dbm=-8 rload=100k freq=2.45e9 vclk=1.8
+.param tstop=2.5u
+
+xh rf vout 0 rail clk force cin0 cin1 cin2 cin3 code0 code1 code2 code3 done harvester
+rload vout 0 {rload}
+
+* test inputs held low
+rforce force 0 1k
+rcin0 cin0 0 1k
+rcin1 cin1 0 1k
+rcin2 cin2 0 1k
+rcin3 cin3 0 1k
+
+* measurement constants, read back in the control section
+vkstop kstop 0 {tstop}
+vkwindow kwindow 0 {49/freq}
+vkload kload 0 {rload}
+vkavail kavail 0 {pavail}
+
+.tran 10p {tstop} 0 10p
+.save v(vout) v(rail) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kstop) v(kwindow) v(kload) v(kavail)
+
+.control
+set num_threads=1
+* the rest of the run is skipped when the rail has not started, so every later figure fails fast
+stop when time > 1.2u
+run
+let rail_check = v(rail)[length(v(rail))-1]
+let rail_check_v = rail_check
+echo "rail_check_v = $&rail_check_v"
+if rail_check gt 1.7
+  delete all
+  resume
+end
+let tstop = v(kstop)[0]
+let tfrom = tstop - v(kwindow)[0]
+let rload = v(kload)[0]
+let pavail = v(kavail)[0]
+
+* calibrated output over a whole number of rf periods
+meas tran t_decision when v(xh.valid)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+meas tran vout_mean avg v(vout) from=$&tfrom to=$&tstop
+let vout_v = vout_mean + 0*t_done
+echo "vout_v = $&vout_v"
+let efficiency_pct = vout_v*vout_v/rload/pavail*100
+echo "efficiency_pct = $&efficiency_pct"
+meas tran rail_max_v max v(rail) from=$&t_decision to=$&tstop
+
+* frozen code
+meas tran rail_end avg v(rail) from=$&tfrom to=$&tstop
+meas tran bit0 avg v(code0) from=$&tfrom to=$&tstop
+meas tran bit1 avg v(code1) from=$&tfrom to=$&tstop
+meas tran bit2 avg v(code2) from=$&tfrom to=$&tstop
+meas tran bit3 avg v(code3) from=$&tfrom to=$&tstop
+let half = rail_end/2
+let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half)
+echo "code = $&code"
+let t_frozen_us = t_done*1e6
+echo "t_frozen_us = $&t_frozen_us"
+shell sh $ROOT/scripts/cpu_time
+quit
+.endc
+.end

@@ -1,0 +1,68 @@
+powerup: zero charge to a frozen code at -10 dBm, logic on kit transistors
+
+.include ../build/fsm/cal_fsm.spice
+.include ../circuits/harvester.spice
+.include rf_source.inc
+.include pins.inc
+
+.param pin_dbm=-10 rload=100k freq=2.45e9 vclk=1.8
+.param tstop=3.5u
+
+xh rf vout 0 rail clk force cin0 cin1 cin2 cin3 code0 code1 code2 code3 done harvester
+rload vout 0 {rload}
+
+* test inputs held low
+rforce force 0 1k
+rcin0 cin0 0 1k
+rcin1 cin1 0 1k
+rcin2 cin2 0 1k
+rcin3 cin3 0 1k
+
+* measurement constants, read back in the control section
+vkstop kstop 0 {tstop}
+vkwindow kwindow 0 {49/freq}
+
+.tran 10p {tstop} 0 10p
+.save v(vout) v(rail) v(done) v(xh.valid) v(xh.por_n) v(kstop) v(kwindow)
+
+.control
+set num_threads=1
+* the rest of the run is skipped when the rail has not started, so every later figure fails fast
+stop when time > 1.5u
+run
+let rail_check = v(rail)[length(v(rail))-1]
+let rail_check_v = rail_check
+echo "rail_check_v = $&rail_check_v"
+if rail_check gt 1.7
+  delete all
+  resume
+end
+let tstop = v(kstop)[0]
+let twindow = v(kwindow)[0]
+let tfrom = tstop - twindow
+
+* start-up time and the rail from the first decision on
+meas tran t_release when v(xh.por_n)=0.9 rise=1
+meas tran t_decision when v(xh.valid)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+let t_frozen_us = t_done*1e6
+echo "t_frozen_us = $&t_frozen_us"
+let t_release_us = t_release*1e6
+echo "t_release_us = $&t_release_us"
+meas tran rail_min_v min v(rail) from=$&t_decision to=$&tstop
+
+* the rail must have settled, not be sliding toward the por threshold
+let tlate = tstop - 0.5e-6
+let tlate_end = tlate + twindow
+meas tran rail_late avg v(rail) from=$&tlate to=$&tlate_end
+meas tran rail_end avg v(rail) from=$&tfrom to=$&tstop
+let rail_slope_mv_us = (rail_end - rail_late)*1e3/0.5
+echo "rail_slope_mv_us = $&rail_slope_mv_us"
+
+meas tran vout_mean avg v(vout) from=$&tfrom to=$&tstop
+let vout_v = vout_mean + 0*t_done
+echo "vout_v = $&vout_v"
+shell sh $ROOT/scripts/cpu_time
+quit
+.endc
+.end

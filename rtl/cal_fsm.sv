@@ -1,0 +1,170 @@
+`timescale 1ns / 1ps
+
+// force is a keyword, so that port is an escaped identifier
+module cal_fsm (
+    input  logic       clk,
+    input  logic       por_n,
+    input  logic       rose,
+    input  logic       valid,
+    input  logic       \force ,
+    input  logic [3:0] code_in,
+    output logic [3:0] code,
+    output logic       strobe,
+    output logic       sample_a,
+    output logic       sample_b,
+    output logic       tilt,
+    output logic       done
+);
+
+  typedef enum logic [1:0] {
+    LOAD,
+    REFERENCE,
+    UP,
+    DOWN
+  } phase_t;
+
+  phase_t     phase;
+  logic       gclk;
+  logic       enable;
+  logic       rst_n;
+  logic [1:0] reset_sync;
+  logic [1:0] force_sync;
+  logic [3:0] code_meta;
+  logic [3:0] code_sync;
+  logic       reference_on_b;
+  logic       missed;
+  logic       climbed;
+  logic       hit;
+  logic       track_ref;
+  logic [3:0] code_reg;
+  logic       done_reg;
+  logic       tilt_level;
+  logic       switch_a;
+  logic       switch_b;
+  logic       valid_clock;
+
+  // clock gate
+  // The raw and synchronised force keep the clock running after freeze, so
+  // both the rise and the release of force reach the synchroniser.
+  assign enable = ~done_reg | \force | force_sync[0] | force_sync[1];
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gclk)
+  );
+
+  // synchronisers
+  always_ff @(posedge gclk or negedge por_n)
+    if (!por_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      force_sync <= 2'b00;
+      code_meta  <= 4'd0;
+      code_sync  <= 4'd0;
+    end else begin
+      force_sync <= {force_sync[0], \force };
+      code_meta  <= code_in;
+      code_sync  <= code_meta;
+    end
+
+  // decision
+  // tilt sets the comparator threshold to +T or -T so that rose == tilt
+  // always means a clear rise going up and a clear fall going down.
+  assign tilt_level = reference_on_b ^ (phase == DOWN);
+  assign hit        = rose == tilt_level;
+
+  // valid buffer
+  // valid comes from the comparator with an unknown edge rate and clocks 12
+  // flip-flops. A slow falling edge lets them race through while rose moves,
+  // so a kit clock buffer sharpens it first.
+  sky130_fd_sc_hd__clkbuf_2 valid_buffer (
+      .A(valid),
+      .X(valid_clock)
+  );
+
+  // climb
+  // One capacitor keeps the reference (best code so far) and the other
+  // samples the new code. Going up, only a clear rise (new > ref + T) becomes
+  // the reference, and the search stops after two codes in a row without
+  // one, or at 15. If the reference never left 8, the search turns down from 8
+  // against the held sample of 8 and goes on unless a clear fall
+  // (new < ref - T). The code freezes at the reference, or at 0.
+  // valid clocks the state, so the code loads right after each decision and
+  // the wells get nearly the whole cycle to settle.
+  always_ff @(posedge valid_clock or negedge rst_n)
+    if (!rst_n) begin
+      phase          <= REFERENCE;
+      code_reg       <= 4'd8;
+      reference_on_b <= 1'b0;
+      missed         <= 1'b0;
+      climbed        <= 1'b0;
+      done_reg       <= 1'b0;
+    end else if (force_sync[1]) begin
+      phase    <= LOAD;
+      code_reg <= code_sync;
+    end else if (phase == LOAD) begin
+      phase          <= REFERENCE;
+      code_reg       <= 4'd8;
+      reference_on_b <= 1'b0;
+      done_reg       <= 1'b0;
+    end else if (!done_reg) begin
+      case (phase)
+        REFERENCE: begin
+          phase    <= UP;
+          code_reg <= 4'd9;
+          missed   <= 1'b0;
+          climbed  <= 1'b0;
+        end
+
+        UP:
+        if (hit) begin
+          reference_on_b <= ~reference_on_b;
+          climbed        <= 1'b1;
+          missed         <= 1'b0;
+          if (code_reg == 4'd15) done_reg <= 1'b1;
+          else code_reg <= code_reg + 4'd1;
+        end else if (missed || code_reg == 4'd15) begin
+          if (climbed) begin
+            code_reg <= code_reg - 4'd1 - {3'd0, missed};
+            done_reg <= 1'b1;
+          end else begin
+            phase    <= DOWN;
+            code_reg <= 4'd7;
+          end
+        end else begin
+          missed   <= 1'b1;
+          code_reg <= code_reg + 4'd1;
+        end
+
+        default:
+        if (hit) begin
+          code_reg <= code_reg + 4'd1;
+          done_reg <= 1'b1;
+        end else begin
+          reference_on_b <= ~reference_on_b;
+          if (code_reg == 4'd0) done_reg <= 1'b1;
+          else code_reg <= code_reg - 4'd1;
+        end
+      endcase
+    end
+
+  // hold switches
+  // The raw clock ends tracking at its rising edge, ahead of the strobe that
+  // comes through the clock gate. Tracking resumes only when the clock falls,
+  // which avoids a race with the state that valid has just loaded.
+  assign track_ref = (phase == LOAD) || (phase == REFERENCE);
+  assign switch_a  = ~done_reg & ~clk & (track_ref ? ~reference_on_b : reference_on_b);
+  assign switch_b  = ~done_reg & ~clk & (track_ref ? reference_on_b : ~reference_on_b);
+
+  // output drivers for the analog loads
+  sky130_fd_sc_hd__buf_2 driver[8:0] (
+      .A({done_reg, tilt_level, switch_b, switch_a, gclk, code_reg}),
+      .X({done, tilt, sample_b, sample_a, strobe, code})
+  );
+
+endmodule
