@@ -21,7 +21,7 @@ xlogic clk por_n rose valid force code_in0 code_in1 code_in2 code_in3
 * rose copies tilt while strobe is low and holds it through the strobe, so
 * every step reads as clear and the climb runs to 15. valid follows the strobe
 * through four kit delay gates.
-.subckt comparator strobe tilt rose valid rail vss
+.subckt decision_standin strobe tilt rose valid rail vss
 xlatch tilt strobe_n vss vss rail rail rose sky130_fd_sc_hd__dlxtp_1
 xinvert strobe vss vss rail rail strobe_n sky130_fd_sc_hd__inv_1
 xdelay1 strobe vss vss rail rail d1 sky130_fd_sc_hd__dlygate4sd3_1
@@ -47,7 +47,7 @@ vcode code_in 0 0
 * gate level
 xgate clk por_n rose_g valid_g force code_in code_in code_in code_in
 + code0_g code1_g code2_g code3_g strobe_g sample_a_g sample_b_g tilt_g done_g rail_gate 0 gate_level
-xcomparator_g strobe_g tilt_g rose_g valid_g rail_gate 0 comparator
+xcomparator_g strobe_g tilt_g rose_g valid_g rail_gate 0 decision_standin
 c0g code0_g 0 5f
 c1g code1_g 0 5f
 c2g code2_g 0 5f
@@ -59,7 +59,7 @@ cdoneg done_g 0 5f
 * co-simulation
 xcosim clk por_n rose_c valid_c force code_in code_in code_in code_in
 + code0_c code1_c code2_c code3_c strobe_c sample_a_c sample_b_c tilt_c done_c rail_cosim 0 cosim_level
-xcomparator_c strobe_c tilt_c rose_c valid_c rail_cosim 0 comparator
+xcomparator_c strobe_c tilt_c rose_c valid_c rail_cosim 0 decision_standin
 c0c code0_c 0 5f
 c1c code1_c 0 5f
 c2c code2_c 0 5f

@@ -6,7 +6,7 @@ harvest: whole macro from zero charge, calibrated vout and efficiency
 .include pins.inc
 
 .param pin_dbm=-8 rload=100k freq=2.45e9 vclk=1.8
-.param tstop=2.5u
+.param tstop=2.0u
 
 xh rf vout 0 rail clk force cin0 cin1 cin2 cin3 code0 code1 code2 code3 done harvester
 rload vout 0 {rload}

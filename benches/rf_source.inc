@@ -3,7 +3,7 @@
 
 .param pavail={1e-3*pwr(10,pin_dbm/10)}
 .param vsource={sqrt(8*50*pavail)}
-.param lmatch=25n
+.param lmatch=20n
 .param rmatch={2*3.14159265*2.45e9*lmatch/15}
 
 vrf rfsrc 0 sin(0 {vsource} {freq} 0 0)

@@ -15,8 +15,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - R1
      - At -10 dBm and ss_cold the start-up rectifier's share of about 20 µW gives 2.5 µA at 1.6 V against a calibrating load of 6 µA, so the rail falls through the POR hysteresis and start-up repeats.
      - blocks
-     - The start-up rectifier has a strong section for calibration, which done cuts off from RF, and a keep-alive section for the frozen load. The rail sits at the clamp while calibrating.
-     - powerup at every corner (startup_10dbm, rail_low_10dbm); the startup block bench at -10 dBm with the calibrating load.
+     - The start-up rectifier is to have a strong section for calibration, which done cuts off from RF, and a keep-alive section for the frozen load, with the rail at the clamp while calibrating. The present start-up rectifier is one section and starts the rail at -8 dBm but not at -10 dBm, so the split and the -10 dBm start stay open in signoff/pending.
+     - powerup at every corner (startup_10dbm, rail_low_10dbm); the startup bench at 0.8 V peak with the calibrating load (startup_rail_10dbm, startup_frozen_10dbm).
    * - R2
      - A 15 ns chain of kit delay cells draws about 9 µA at 10 MHz and spreads from 10 to 48 ns over corners. Ahead of the clock gate it keeps drawing after freeze.
      - blocks
