@@ -29,16 +29,7 @@ vkavail kavail 0 {pavail}
 
 .control
 set num_threads=1
-* the rest of the run is skipped when the rail has not started, so every later figure fails fast
-stop when time > 1.2u
 run
-let rail_check = v(rail)[length(v(rail))-1]
-let rail_check_v = rail_check
-echo "rail_check_v = $&rail_check_v"
-if rail_check gt 1.7
-  delete all
-  resume
-end
 let tstop = v(kstop)[0]
 let tfrom = tstop - v(kwindow)[0]
 let rload = v(kload)[0]

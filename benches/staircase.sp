@@ -34,16 +34,7 @@ vklatency klatency 0 {latency}
 
 .control
 set num_threads=1
-* the rest of the run is skipped when the rail has not started, so every later figure fails fast
-stop when time > 1.5u
 run
-let rail_check = v(rail)[length(v(rail))-1]
-let rail_check_v = rail_check
-echo "rail_check_v = $&rail_check_v"
-if rail_check gt 1.7
-  delete all
-  resume
-end
 let tstop = v(kstop)[0]
 let twindow = v(kwindow)[0]
 let latency = v(klatency)[0]
