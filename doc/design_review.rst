@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - At -8 dBm, code 15, typical, a p-well held only by its deep n-well capacitance sees its terminal swing by about 0.4 V. The junction then rectifies about 12 µA against 0.3 µA of well current and ΔVB collapses.
      - fails rows
      - Each p-well is coupled by MIM capacitors to both terminals of its diode. ΔVB, junction current and peak forward bias of every well are measured with RF applied.
-     - rectifier_rf at codes 0, 8 and 15. The first runs show that ΔVB under RF is still well below its DC value, see the results in the README.
+     - rectifier_rf prints ΔVB, junction current and peak forward bias of every well. A run at code 15, tt, with the deep n-well tied hard gave ΔVB of -0.08 to -0.30 V against 0.3 V intended (the note on the deep n-well tie); its rows have not run in sign-off yet and stand in signoff/pending.
    * - R5
      - A DAC return sink on node1 (which dips to about -0.27 V each cycle) or node3 conducts backwards and acts as a code-controlled rectifier.
      - fails rows
