@@ -67,7 +67,7 @@ Run: signoff run signoff/harvester.toml from .ci/run on a fresh clone, 2026-12-2
 
 ## Run times
 
-A whole-macro RF transient costs far more than the 2 CPU minutes per simulated µs that the plan budgets. With RF applied, one time point of the whole macro takes about 7 ms of CPU, so a 2 µs harvest run at tt did not finish within 35 CPU minutes in the last sign-off run. The benches therefore have CPU limits (harvest 25 minutes, staircase and powerup 15, rail_current 35), and a run that reaches its limit fails and is listed in signoff/pending. The wall time of the last CI run is given under Results.
+A whole-macro RF transient costs far more than the 2 CPU minutes per simulated µs that the plan budgets. With RF applied, one time point of the whole macro takes about 7 ms of CPU, so a 2 µs harvest run at tt did not finish within 35 CPU minutes in the last sign-off run. The benches therefore have CPU limits (harvest and rail_current 25 minutes, staircase and powerup 15), and a run that reaches its limit fails and is listed in signoff/pending. The wall time of the last CI run is given under Results.
 
 ## Pins
 
