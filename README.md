@@ -89,7 +89,7 @@ Inputs are gates of kit buffers on the rail, so they draw nothing while the rail
 
 At zero charge the rail, the DAC and the logic are off and every well sits at its source. The start-up rectifier charges the rail capacitor while the main rectifier charges its own capacitors. When the rail passes the power-on release, por_n releases the logic through a two-flop synchroniser and the DAC takes code 8. Each 100 ns clock cycle holds one code. The comparator strobes at the rising edge and compares the two hold capacitors, never live Vout. Its valid output clocks the code register, and the capacitor that no longer holds the reference tracks Vout until the next rising edge.
 
-The climb keeps the best code so far as its reference. Going up from 8, a code becomes the reference only after a clear rise (more than the threshold T of about 7 mV), and the search ends after two codes in a row without one. If nothing rose, the search turns down from 8 and goes on unless it sees a clear fall. The code freezes at the reference, done rises, the kit clock gate stops the logic's clock, and done cuts the strong start-up section off from RF. While force is high the code follows code_in, and done stays high if it was high when force rose. The release of force restarts the climb at code 8 with two fresh samples.
+The climb keeps the best code so far as its reference. Going up from 8, a code becomes the reference only after a clear rise (more than the threshold T of about 7 mV), and the search ends after two codes in a row without one. If nothing rose, the search turns down from 8 and goes on unless it sees a clear fall. The code freezes at the reference, done rises and the kit clock gate stops the logic's clock. In the planned design done also cuts a strong start-up section off from RF; the present start-up rectifier is one section and does not use done yet. While force is high the code follows code_in, and done stays high if it was high when force rose. The release of force restarts the climb at code 8 with two fresh samples.
 
 ## Design files
 
@@ -109,7 +109,7 @@ The harvest and staircase benches run the logic in ngspice's d_cosim (Icarus) be
 
 The project needs the tools of its machine: ngspice 45, Yosys with read_slang, Icarus Verilog, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 
-- `make` builds the logic and runs the main job, the harvest bench at tt, -8 dBm, 2.45 GHz into 100 kΩ, which prints Vout, efficiency, the frozen code, the highest rail and its own CPU time.
+- `make` builds the logic and runs the main job, the harvest bench at tt, -8 dBm, 2.45 GHz into 100 kΩ, which prints Vout, efficiency, the frozen code, the highest rail and its own CPU time. At present that run reaches its CPU limit before it prints them (see Run times).
 - `make test` runs what CI runs: unit tests, the logic's Icarus benches, `signoff run` on every configuration in signoff/, and the pending list.
 
 `.ci/run` installs what is missing and calls `make test`.
