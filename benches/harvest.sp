@@ -24,7 +24,7 @@ vkwindow kwindow 0 {49/freq}
 vkload kload 0 {rload}
 vkavail kavail 0 {pavail}
 
-.tran 10p {tstop} 0 10p
+.tran 20p {tstop} 0 20p uic
 .save v(vout) v(rail) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kstop) v(kwindow) v(kload) v(kavail)
 
 .control

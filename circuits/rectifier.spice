@@ -43,7 +43,138 @@ xkk pwell cathode sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xrd dnwlocal dnw vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
 
 * minimum p-well 5 x 2.4 um, deep n-well 8 x 5 um
-xjw pwell dnwlocal sky130_fd_pr__model__parasitic__diode_pw2dn area=12 perim=15
-xjd vss dnwlocal sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
+xjw pwell dnwlocal rectifier_pw2dn area=12 perim=15
+xjd vss dnwlocal rectifier_ps2dn area=40 perim=26
 
 .ends rectifier_diode
+
+* kit junctions without their series resistance
+* The kit's pw2dn and ps2dn carry rs = 900e-12, which adds an internal node to each
+* junction and made the whole macro stall on the p-wells. These copies set rs = 0 and
+* change nothing else; tests/unit/junction_copy.sh holds them to the kit's subcircuits.
+.subckt  rectifier_pw2dn a c mult=1
++ area=1 perim=1
+
+Drectifier_pw2dn a c diodeint area = {area} pj = {perim}
+
+
+.model diodeint d 
++ level = 3
+*
+*PARAMETERS TO MAKE MODEL INTO CADFLOW
+*
++ tlevc = 1
++ area = 1e12
+*
+*JUNCTION CAPACITANCE PARAMETERS
+*
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
+*
+*DIODE IV PARAMETERS
+*
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ rs = 0
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
+*
+*DEFAULT PARAMETERS
+*
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+
+.ends rectifier_pw2dn
+
+.subckt  rectifier_ps2dn a c mult=1
++ area=1 perim=1
+
+Drectifier_ps2dn a c rectifier_ps2dn_diode area = {area} pj = {perim}
+
+
+.model rectifier_ps2dn_diode d 
+
++ level = 3
+*
+*PARAMETERS TO MAKE MODEL INTO CADFLOW
+*
++ tlevc = 1
++ area = 1e12
+*
+*JUNCTION CAPACITANCE PARAMETERS
+*
++ cj = {sw_dnw_sub_cj*1e-12}
++ mj = 0.49
++ pb = 0.5348
++ cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
++ mjsw = 0.20024
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
+*
+*DIODE IV PARAMETERS
+*
++ js = 6.1049e-017
++ jsw = 8.1115e-016
++ n = 1.0791
++ rs = 0
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 1.0
++ tref = 30
+*
+*DEFAULT PARAMETERS
+*
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+
+.ends rectifier_ps2dn
