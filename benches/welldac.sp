@@ -1,5 +1,6 @@
 well dac into well resistors: well bias, net node currents and rail current by code
 .include ../circuits/welldac.spice
+.include ../circuits/bias.spice
 
 .param vrail = {vdd}
 .param bit0 = 0
@@ -19,10 +20,8 @@ rb1 b1s b1 1k
 rb2 b2s b2 1k
 rb3 b3s b3 1k
 
-* bias stand-in, a kit nmos mirror sinking 20 nA at every corner
-ibref rail gsink 20n
-xbsd gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbso ibias gsink 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the real bias reference
+xbias rail 0 ibias bias
 
 xdac rail 0 ibias b0 b1 b2 b3 well1 well2 well3 well4 well5 well6 node2 node4 vout welldac
 
@@ -75,6 +74,9 @@ foreach code 0 8 15
   echo idd_code{$code}_ua = $&idd
   if $code = 15
     echo idd_dac_ua = $&idd
+    echo dvb15_mv = $&dvb
+    let vrs = 1000 * v(xbias.rs)
+    echo bias_resistor_mv = $&vrs
   end
   if $code > 0
     let worst = vecmax(abs(net2) + 0 * net4)

@@ -10,4 +10,4 @@ While the rail still rises at 0.9 V/us, the core current depends on the rail thr
 
 ## Fix
 
-Not done yet. A cascode on the pmos mirror and on the output sink, or longer mirror devices with a larger core current to keep the settling time, should lower the rail sensitivity.
+The PTAT core was replaced by a threshold-difference core with lvt cascodes on the diode and the output sink, which removed most of the static rail dependence (ibias changes by 5% from 1.6 to 1.95 V). The rail ramp still lifts the output: at ff_hot on the 2 us ramp ibias reads about 12% above its final value at the end of the ramp, so settle_us reads 0.47 us there and 0.32 to 0.33 us at tt. The remaining error is current drawn by capacitance on pg and nd while they follow the rail. A larger core current or a smaller pg capacitance is the next step.
