@@ -6,7 +6,7 @@ harvest: whole macro from zero charge, calibrated vout and efficiency
 .include pins.inc
 
 .param pin_dbm=-8 rload=100k freq=2.45e9 vclk=1.8
-.param tstop=2.0u
+.param tmax=4u settle=400n
 
 xh rf vout 0 rail clk force cin0 cin1 cin2 cin3 code0 code1 code2 code3 done harvester
 rload vout 0 {rload}
@@ -19,25 +19,39 @@ rcin2 cin2 0 1k
 rcin3 cin3 0 1k
 
 * measurement constants, read back in the control section
-vkstop kstop 0 {tstop}
 vkwindow kwindow 0 {49/freq}
 vkload kload 0 {rload}
 vkavail kavail 0 {pavail}
+vksettle ksettle 0 {settle}
 
-.tran 20p {tstop} 0 20p uic
-.save v(vout) v(rail) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kstop) v(kwindow) v(kload) v(kavail)
+* zero charge: the rectifier's operating point without rf is false
+.tran 20p {tmax} 0 20p uic
+.save v(vout) v(rail) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kwindow) v(kload) v(kavail) v(ksettle)
 
 .control
 set num_threads=1
+
+* run until the code freezes, then a fixed settling time
+stop when v(done) > 0.9
 run
-let tstop = v(kstop)[0]
+let settle = v(ksettle)[0]
+let tlimit = time[length(time)-1] + settle
+delete all
+stop when time > $&tlimit
+resume
+
+let tstop = time[length(time)-1]
 let tfrom = tstop - v(kwindow)[0]
 let rload = v(kload)[0]
 let pavail = v(kavail)[0]
 
-* calibrated output over a whole number of rf periods
+* a run that never froze has no t_done, and then prints no vout
 meas tran t_decision when v(xh.valid)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
+let t_frozen_us = t_done*1e6
+echo "t_frozen_us = $&t_frozen_us"
+
+* calibrated output over a whole number of rf periods
 meas tran vout_mean avg v(vout) from=$&tfrom to=$&tstop
 let vout_v = vout_mean + 0*t_done
 echo "vout_v = $&vout_v"
@@ -54,8 +68,6 @@ meas tran bit3 avg v(code3) from=$&tfrom to=$&tstop
 let half = rail_end/2
 let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half)
 echo "code = $&code"
-let t_frozen_us = t_done*1e6
-echo "t_frozen_us = $&t_frozen_us"
 shell sh $ROOT/scripts/cpu_time
 quit
 .endc

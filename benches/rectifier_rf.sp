@@ -4,21 +4,21 @@ rectifier_rf: well bias, junction and node currents under rf
 .include rf_source.inc
 
 .param pin_dbm=-8 rload=100k freq=2.45e9 vclk=1.8 code=8
-.param tstop=1.5u
+.param tstop=1u
 
 * main rectifier with its dac and bias on a held rail
 xr rf vout 0 rail well1 well2 well3 well4 well5 well6 node2 node4 rectifier
 rload vout 0 {rload}
-vrail railsrc 0 {vclk}
+vrail railsrc 0 {vdd}
 rrail railsrc rail 10
 xbias rail 0 ibias bias
 xdac rail 0 ibias b0 b1 b2 b3 dw1 dw2 dw3 dw4 dw5 dw6 dn2 dn4 dvo welldac
 
 * code bits through 1 kohm
-vb0 b0src 0 {vclk*(code-2*floor(code/2))}
-vb1 b1src 0 {vclk*(floor(code/2)-2*floor(code/4))}
-vb2 b2src 0 {vclk*(floor(code/4)-2*floor(code/8))}
-vb3 b3src 0 {vclk*floor(code/8)}
+vb0 b0src 0 {vdd*(code-2*floor(code/2))}
+vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3src 0 {vdd*floor(code/8)}
 rb0 b0src b0 1k
 rb1 b1src b1 1k
 rb2 b2src b2 1k
@@ -42,7 +42,10 @@ xrcopy rcopy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=136
 vkstop kstop 0 {tstop}
 vkwindow kwindow 0 {49/freq}
 
-.tran 10p {tstop} 0 10p
+* the chain starts from zero charge, because the rectifier's operating point without rf is false,
+* while bias and dac start from their own operating point, since their gate line takes tens of us to settle from zero
+.ic v(xr.node1)=0 v(node2)=0 v(xr.node3)=0 v(node4)=0 v(xr.node5)=0 v(vout)=0
+.tran 20p {tstop} 0 20p
 
 .control
 set num_threads=1
