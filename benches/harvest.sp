@@ -23,22 +23,32 @@ vkwindow kwindow 0 {49/freq}
 vkload kload 0 {rload}
 vkavail kavail 0 {pavail}
 vksettle ksettle 0 {settle}
+vktmax ktmax 0 {tmax}
 
 * zero charge: the rectifier's operating point without rf is false
 .tran 20p {tmax} 0 20p uic
-.save v(vout) v(rail) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kwindow) v(kload) v(kavail) v(ksettle)
+.save v(vout) v(rail) v(xh.por_n) v(done) v(code0) v(code1) v(code2) v(code3) v(xh.valid) v(kwindow) v(kload) v(kavail) v(ksettle) v(ktmax)
 
 .control
 set num_threads=1
 
-* run until the code freezes, then a fixed settling time
-stop when v(done) > 0.9
+* a rail that has not released the power-on reset by 1.5 us ends the run there, with no figures
+* that rest on a decision; otherwise the run goes on until the code freezes, then a fixed settling time
+stop when time > 1.5u
 run
-let settle = v(ksettle)[0]
-let tlimit = time[length(time)-1] + settle
-delete all
-stop when time > $&tlimit
-resume
+let released = vecmax(v(xh.por_n))
+if released > 0.9
+  delete all
+  stop when v(done) > 0.9
+  resume
+  let tnow = time[length(time)-1]
+  if tnow < v(ktmax)[0]
+    let tlimit = tnow + v(ksettle)[0]
+    delete all
+    stop when time > $&tlimit
+    resume
+  end
+end
 
 let tstop = time[length(time)-1]
 let tfrom = tstop - v(kwindow)[0]

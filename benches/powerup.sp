@@ -6,7 +6,7 @@ powerup: zero charge to a frozen code at -10 dBm, logic on kit transistors
 .include pins.inc
 
 .param pin_dbm=-10 rload=100k freq=2.45e9 vclk=1.8
-.param tstop=3.5u
+.param tmax=3u settle=600n
 
 xh rf vout 0 rail clk force cin0 cin1 cin2 cin3 code0 code1 code2 code3 done harvester
 rload vout 0 {rload}
@@ -19,16 +19,36 @@ rcin2 cin2 0 1k
 rcin3 cin3 0 1k
 
 * measurement constants, read back in the control section
-vkstop kstop 0 {tstop}
 vkwindow kwindow 0 {49/freq}
+vksettle ksettle 0 {settle}
+vktmax ktmax 0 {tmax}
 
-.tran 10p {tstop} 0 10p
-.save v(vout) v(rail) v(done) v(xh.valid) v(xh.por_n) v(kstop) v(kwindow)
+* zero charge: the rectifier's operating point without rf is false
+.tran 20p {tmax} 0 20p uic
+.save v(vout) v(rail) v(done) v(xh.valid) v(xh.por_n) v(kwindow) v(ksettle) v(ktmax)
 
 .control
 set num_threads=1
+
+* a rail that has not released the power-on reset by 1.5 us ends the run there, with no figures
+* that rest on a decision; otherwise the run goes on until the code freezes, then a fixed settling time
+stop when time > 1.5u
 run
-let tstop = v(kstop)[0]
+let released = vecmax(v(xh.por_n))
+if released > 0.9
+  delete all
+  stop when v(done) > 0.9
+  resume
+  let tnow = time[length(time)-1]
+  if tnow < v(ktmax)[0]
+    let tlimit = tnow + v(ksettle)[0]
+    delete all
+    stop when time > $&tlimit
+    resume
+  end
+end
+
+let tstop = time[length(time)-1]
 let twindow = v(kwindow)[0]
 let tfrom = tstop - twindow
 

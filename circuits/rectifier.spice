@@ -3,10 +3,12 @@
 .subckt rectifier rf vout vss dnw well1 well2 well3 well4 well5 well6 node2 node4
 
 * rf coupling into the odd nodes
-* 0.3 pF keeps the input capacitance low enough for a q 15 l-match; larger coupling lost more in the match than it gained in stage swing
-xcc1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xcc3 rf node3 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xcc5 rf node5 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* 0.8 pF with the 12 um diodes: the wider chain draws more power at a lower swing, which lowers the
+* input q. Alone behind 19 nH at tt and code 0 it gave 1.20 V at -8 dBm into 100 kohm and 0.84 V at
+* -5 dBm into 20 kohm, against 1.11 and 0.72 V for 4 um diodes behind 0.3 pF at their best inductance
+xcc1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc3 rf node3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc5 rf node5 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * interstage and output capacitors
 * 0.5 pF output settles within one 100 ns clock cycle into 100 kohm and the chain resistance
@@ -27,8 +29,7 @@ xd6 node5 vout well6 dnw vss rectifier_diode
 * one diode-connected nfet in its own p-well and deep n-well
 .subckt rectifier_diode anode cathode pwell dnw vss
 
-* w 4 um: wider diodes lowered the input resistance less than their capacitance detuned the match
-xm anode anode cathode pwell sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm anode anode cathode pwell sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * well resistor to the own source, 1 Mohm, so 20 nA a code gives 20 mV of body bias
 xr pwell cathode vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
@@ -42,9 +43,9 @@ xkk pwell cathode sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * tied hard, its junction held the p-well at rf ground and the wells rectified their own bias away (1.05 V against 0.8 V at -8 dBm)
 xrd dnwlocal dnw vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
 
-* minimum p-well 5 x 2.4 um, deep n-well 8 x 5 um
-xjw pwell dnwlocal rectifier_pw2dn area=12 perim=15
-xjd vss dnwlocal rectifier_ps2dn area=40 perim=26
+* p-well 13 x 2.4 um around the 12 um device, deep n-well 16 x 5.4 um
+xjw pwell dnwlocal rectifier_pw2dn area=31.2 perim=30.8
+xjd vss dnwlocal rectifier_ps2dn area=86.4 perim=42.8
 
 .ends rectifier_diode
 
