@@ -82,3 +82,103 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - fails rows
      - powerup runs 1.5 µs past the start-up budget and prints the rail's slope over its last 0.5 µs.
      - powerup (rail_slope_mv_us); the startup block bench holds the frozen load at 1.6 V.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, benches and logic, and measured in short runs on the schematic at tt unless a corner is named. No whole-macro figure existed yet. Rows R12 to R21 come from that reading, R22 to R26 from a recomputation of the revised budgets by hand, and R27 and R28 from direct runs of the rectifier alone behind the benches' source at -8 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The kit's p-well to deep n-well and substrate to deep n-well junction models carry a series resistance of 900e-12, which gives each of the twelve junctions an internal node. The whole macro took about 13 Newton iterations a point and 1.9 CPU s a simulated ns, and stopped with "timestep too small" on a p-well at ss_cold, ff_hot and -5 dBm.
+     - blocks
+     - circuits/rectifier.spice holds copies of the two junction subcircuits with rs = 0 and nothing else changed, the simulations use KLU and a 20 ps maximum step, and whole-macro runs start from zero charge with uic. The kit's own terminal current is not resolved by the solver below about 0.7 V forward (it reads exactly zero), so the copies are compared with the kit on each device's internal junction current and capacitance.
+     - tests/unit/junction_copy.sh at tt, ss and ff: junction current, capacitance and the copy's terminal current within 0.5%. A 400 ns whole-macro run at tt, -8 dBm, took 73 CPU s (0.18 CPU s a simulated ns) with no stop.
+   * - R13
+     - At -10 dBm, tt, with both rectifiers on the pad, 61 to 65% of the available power is lost in the inductor and the start-up rectifier gives 1.4 µA into a held 1.8 V rail against a calibrating load of 6 µA.
+     - blocks
+     - A rail budget of 0.5 µA below release and 5.5 µA while calibrating; a start-up rectifier with a strong section that done disconnects and a keep-alive section; one series inductance for the whole macro; a lower input Q.
+     - startup bench through the real source at -10, -8 and -5 dBm with the main rectifier on the pad; powerup and fsm_gates print the calibrating rail current.
+   * - R14
+     - The POR released by delay, not by threshold: 1.699 V (tt) and 1.658 V (ff_hot) on a 2 mV/µs ramp against DC trips of 1.677 and 1.643 V, 1.785 to 1.793 V on 0.1 to 20 µs ramps, and no re-assertion at ff_hot.
+     - fails rows
+     - A trip defined in DC and a comparator that is fast against the ramp.
+     - por bench with 0.1, 2, 20 and 200 µs ramps, an exponential settle and a slow fall, every corner (por_release, por_release_exp, por_reassert, por_current).
+   * - R15
+     - The well-bias reference was PTAT: ibias 13.4, 22.0 and 35.7 nA at ss_cold, tt and ff_hot, so ΔVB at code 15 was 0.23, 0.33 and 0.46 V.
+     - fails rows
+     - circuits/bias.spice sets ibias from the threshold difference of a standard and a low-threshold nfet across five well resistors in series, so ΔVB at code 15 depends on a resistor ratio. Every mirror uses one unit device.
+     - welldac bench driven by the real bias block: ΔVB at code 15 of 280, 289 and 296 mV at tt (1.6 V, 1.8 V and 1.95 V rail), 283 to 300 mV at ss_cold and 275 to 290 mV at ff_hot (schematic).
+   * - R16
+     - The DAC's drain switches kick the wells: at tt with the real bias, a step from 7 to 8 leaves +72% of the step at 95 ns and 8 to 7 shows a quarter of its fall.
+     - fails rows
+     - Code steps without an uncontrolled kick, residue below 15% of the step at the decision.
+     - welldac bench residue of every code step, both directions, at ss_cold and ff_hot.
+   * - R17
+     - The comparator's input pair has about 134 fF of gate a side against 206 fF holds, so each strobe drops both holds by about 0.19 V, and 1% mismatch makes that 1.9 mV.
+     - fails rows
+     - A clocked preamp between holds of at most 0.2 pF and the latch, with input devices that work at 0.5 V common mode.
+     - comparator and hold benches at every corner (comparator_decisions, hold_matching).
+   * - R18
+     - On the drain side of each diode the junction to the p-well sees about 0.50 V DC at code 15, -8 dBm, and about 0.70 V at the RF peak.
+     - risk
+     - ΔVB and junction currents under RF at every code and corner; the code range or the coupling changes where a junction passes 10% of its well current.
+     - rectifier_rf prints ΔVB, junction current and peak forward bias of every well.
+   * - R19
+     - At zero rail each p-well is clamped about one junction above the rail through its deep n-well junction and the DAC switch drains while Vout rises.
+     - risk
+     - Ties to the higher of rail and Vout, or the kit's parasitic PNP in the netlist where the path exists.
+     - powerup from zero charge printing each p-well in the first 200 ns.
+   * - R20
+     - The staircase windows ended 135 ns after each code's clock edge, so 10 to 13 ns of each window belonged to the next code.
+     - fails rows
+     - Each window ends a few ns before the code change, found from the code bits.
+     - staircase bench.
+   * - R21
+     - CI took 71 minutes on 8 cores with no whole-macro figure; a later machine may have 2 cores.
+     - blocks
+     - Whole-circuit runs stop when the POR has not released by 1.5 µs, and otherwise a fixed time after done; rectifier_rf starts the bias and DAC from their own operating point and runs 1 µs.
+     - cpu_s printed by every RF bench; the CPU table and the CI wall time in the README.
+   * - R22
+     - Twelve flip-flops at 10 MHz and the clock gate draw about 3.3 µA, so the calibrating load is about 5.3 µA, not 4.5 µA.
+     - blocks
+     - Calibrating budget 5.5 µA, start-up rectifier sized for 5.5 µA at 1.65 V.
+     - fsm_gates prints the climbing current of the kit-cell logic; powerup prints the rail minimum.
+   * - R23
+     - Forcing kept the clock gate open, so the synchronisers clocked about ten flip-flops and the forced code 15 drew about 5.7 µA.
+     - fails rows
+     - force wakes the clock gate, which closes again a few cycles after force and code_in last changed.
+     - rail_current reads code 15 after the gate has closed; logic bench case with force held.
+   * - R24
+     - At ss_cold a 55 ns well pole and a 25 ns output pole leave 31% of a step at 95 ns, 37% with a tracking hold on Vout.
+     - fails rows
+     - A feed-forward charge into each p-well per code step and a clocked preamp with small holds.
+     - welldac residue both ways at ss_cold; staircase and cal_accuracy at ss_cold.
+   * - R25
+     - After freeze at -5 dBm the rail sits at the clamp, so a start-up rectifier left on RF sends about 80 µW into the clamp.
+     - fails rows
+     - done disconnects the strong section; the keep-alive section carries the frozen load.
+     - startup bench printing the clamp current at -5 dBm after done; efficiency_5dbm.
+   * - R26
+     - The locked rows at three corners come to about 103 CPU minutes on the schematic, plus about 39 for the kit-cell logic in powerup and 13 for rectifier_rf.
+     - risk
+     - A CI budget of 180 CPU minutes, with each bench's CPU at each corner recorded.
+     - CPU table in the README.
+   * - R27
+     - The rectifier's operating point without RF is false: chain nodes at 0.22 to 0.33 V where every node must be at zero.
+     - fails rows
+     - Runs from zero charge use uic. rectifier_rf holds the chain at zero with .ic lines while the bias and DAC take their own operating point.
+     - harvest, powerup and staircase use uic; rectifier_rf.
+   * - R28
+     - Settled Vout and the mean of diode 6's p-well moved by up to 65 mV and 0.17 V with the step and reltol, so the well's state was either bistable or the simulation ill-posed.
+     - blocks
+     - The settled state of every p-well must be unique, reached from zero charge and the same within 5 mV across solver settings.
+     - rectifier_rf at three step and tolerance settings and from both well states; not run yet.
