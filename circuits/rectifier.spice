@@ -4,8 +4,8 @@
 
 * rf coupling into the odd nodes
 * 0.8 pF with the 12 um diodes: the wider chain draws more power at a lower swing, which lowers the
-* input q. Alone behind 19 nH at tt and code 0 it gave 1.20 V at -8 dBm into 100 kohm and 0.84 V at
-* -5 dBm into 20 kohm, against 1.11 and 0.72 V for 4 um diodes behind 0.3 pF at their best inductance
+* input q. Alone at tt and code 0 it gave 1.13 V at -8 dBm into 100 kohm (20 nH) and 0.81 V at
+* -5 dBm into 20 kohm (19 nH), against 1.11 and 0.72 V for 4 um diodes behind 0.3 pF at 23 nH
 xcc1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc3 rf node3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5 rf node5 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -29,7 +29,9 @@ xd6 node5 vout well6 dnw vss rectifier_diode
 * one diode-connected nfet in its own p-well and deep n-well
 .subckt rectifier_diode anode cathode pwell dnw vss
 
-xm anode anode cathode pwell sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* three 4 um units: the kit's bins for 6 and 12 um stalled the whole-macro transient on the p-well
+* at 90 to 100 ns (timestep too small), where the 4 um bin ran through
+xm anode anode cathode pwell sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * well resistor to the own source, 1 Mohm, so 20 nA a code gives 20 mV of body bias
 xr pwell cathode vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
@@ -43,7 +45,7 @@ xkk pwell cathode sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * tied hard, its junction held the p-well at rf ground and the wells rectified their own bias away (1.05 V against 0.8 V at -8 dBm)
 xrd dnwlocal dnw vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
 
-* p-well 13 x 2.4 um around the 12 um device, deep n-well 16 x 5.4 um
+* p-well 13 x 2.4 um around the 12 um of device, deep n-well 16 x 5.4 um
 xjw pwell dnwlocal rectifier_pw2dn area=31.2 perim=30.8
 xjd vss dnwlocal rectifier_ps2dn area=86.4 perim=42.8
 
