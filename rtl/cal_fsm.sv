@@ -25,7 +25,13 @@ module cal_fsm (
 
   phase_t     phase;
   logic       gclk;
+  logic       reset_clock;
+  logic       sync_clock;
   logic       enable;
+  logic       sync_enable;
+  logic       force_busy;
+  logic       code_busy;
+  logic       load_pending;
   logic       rst_n;
   logic [1:0] reset_sync;
   logic [1:0] force_sync;
@@ -43,10 +49,18 @@ module cal_fsm (
   logic       switch_b;
   logic       valid_clock;
 
-  // clock gate
-  // The raw and synchronised force keep the clock running after freeze, so
-  // both the rise and the release of force reach the synchroniser.
-  assign enable = ~done_reg | \force | force_sync[0] | force_sync[1];
+  // clock gates
+  // The raw force and code_in reach the enables without a flop, because
+  // nothing is clocked while frozen. A change within the latch setup time of
+  // a clock edge can cut that edge short. The synchronisers take it like any
+  // late input, and a stray valid leaves a frozen or forced state as it is.
+  assign force_busy   = (\force ^ force_sync[0]) | (force_sync[0] ^ force_sync[1]);
+  assign code_busy    = (\force | force_sync[0] | force_sync[1])
+                      & ((code_in != code_meta) | (code_meta != code_sync));
+  assign sync_enable  = force_busy | code_busy;
+  assign load_pending = force_sync[1] ? (phase != LOAD) | (code_reg != code_sync)
+                                      : ~done_reg | (phase == LOAD);
+  assign enable       = ~rst_n | sync_enable | load_pending;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
@@ -54,14 +68,26 @@ module cal_fsm (
       .GCLK(gclk)
   );
 
+  sky130_fd_sc_hd__dlclkp_1 reset_gate (
+      .CLK (gclk),
+      .GATE(~rst_n),
+      .GCLK(reset_clock)
+  );
+
+  sky130_fd_sc_hd__dlclkp_1 sync_gate (
+      .CLK (gclk),
+      .GATE(sync_enable),
+      .GCLK(sync_clock)
+  );
+
   // synchronisers
-  always_ff @(posedge gclk or negedge por_n)
+  always_ff @(posedge reset_clock or negedge por_n)
     if (!por_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
   assign rst_n = reset_sync[1];
 
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge sync_clock or negedge rst_n)
     if (!rst_n) begin
       force_sync <= 2'b00;
       code_meta  <= 4'd0;
@@ -79,9 +105,9 @@ module cal_fsm (
   assign hit        = rose == tilt_level;
 
   // valid buffer
-  // valid comes from the comparator with an unknown edge rate and clocks 12
-  // flip-flops. A slow falling edge lets them race through while rose moves,
-  // so a kit clock buffer sharpens it first.
+  // valid comes from the comparator with an unknown edge rate and clocks the
+  // state flip-flops. A slow falling edge lets them race through while rose
+  // moves, so a kit clock buffer sharpens it first.
   sky130_fd_sc_hd__clkbuf_2 valid_buffer (
       .A(valid),
       .X(valid_clock)
