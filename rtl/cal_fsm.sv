@@ -58,8 +58,7 @@ module cal_fsm (
   assign code_busy    = (\force | force_sync[0] | force_sync[1])
                       & ((code_in != code_meta) | (code_meta != code_sync));
   assign sync_enable  = force_busy | code_busy;
-  assign load_pending = force_sync[1] ? (phase != LOAD) | (code_reg != code_sync)
-                                      : ~done_reg | (phase == LOAD);
+  assign load_pending = force_sync[1] ? phase != LOAD : ~done_reg | (phase == LOAD);
   assign enable       = ~rst_n | sync_enable | load_pending;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
