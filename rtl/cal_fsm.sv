@@ -32,6 +32,7 @@ module cal_fsm (
   logic       force_busy;
   logic       code_busy;
   logic       load_pending;
+  logic [3:0] code_masked;
   logic       rst_n;
   logic [1:0] reset_sync;
   logic [1:0] force_sync;
@@ -58,7 +59,17 @@ module cal_fsm (
   assign code_busy    = (\force | force_sync[0] | force_sync[1])
                       & ((code_in != code_meta) | (code_meta != code_sync));
   assign sync_enable  = force_busy | code_busy;
-  assign load_pending = force_sync[1] ? phase != LOAD : ~done_reg | (phase == LOAD);
+  assign load_pending = force_sync[1] ? (phase != LOAD) | (code_masked != code_sync)
+                                      : ~done_reg | (phase == LOAD);
+
+  // The code compare sees the code register through kit gates that hold it
+  // at zero unless forced. Synthesis can't merge them away, so the compare
+  // stays still through a climb instead of toggling with every step.
+  sky130_fd_sc_hd__and2_1 code_mask[3:0] (
+      .A(code_reg),
+      .B({4{force_sync[1]}}),
+      .X(code_masked)
+  );
   assign enable       = ~rst_n | sync_enable | load_pending;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -80,21 +91,37 @@ module cal_fsm (
   );
 
   // synchronisers
+  // The first stage takes the rising clock edge and the second the falling
+  // one. The state flip-flops take force_sync, code_sync and the reset
+  // release on valid, which can follow the rising edge within a nanosecond,
+  // so a second stage on the rising edge raced it and loaded a forced code
+  // only in part. Half a cycle at 10 MHz is ample to settle the first stage.
   always_ff @(posedge reset_clock or negedge por_n)
-    if (!por_n) reset_sync <= 2'b00;
-    else reset_sync <= {reset_sync[0], 1'b1};
+    if (!por_n) reset_sync[0] <= 1'b0;
+    else reset_sync[0] <= 1'b1;
+
+  always_ff @(negedge reset_clock or negedge por_n)
+    if (!por_n) reset_sync[1] <= 1'b0;
+    else reset_sync[1] <= reset_sync[0];
 
   assign rst_n = reset_sync[1];
 
   always_ff @(posedge sync_clock or negedge rst_n)
     if (!rst_n) begin
-      force_sync <= 2'b00;
-      code_meta  <= 4'd0;
-      code_sync  <= 4'd0;
+      force_sync[0] <= 1'b0;
+      code_meta     <= 4'd0;
     end else begin
-      force_sync <= {force_sync[0], \force };
-      code_meta  <= code_in;
-      code_sync  <= code_meta;
+      force_sync[0] <= \force ;
+      code_meta     <= code_in;
+    end
+
+  always_ff @(negedge sync_clock or negedge rst_n)
+    if (!rst_n) begin
+      force_sync[1] <= 1'b0;
+      code_sync     <= 4'd0;
+    end else begin
+      force_sync[1] <= force_sync[0];
+      code_sync     <= code_meta;
     end
 
   // decision
