@@ -61,6 +61,7 @@ module cal_fsm (
   assign sync_enable  = force_busy | code_busy;
   assign load_pending = force_sync[1] ? (phase != LOAD) | (code_masked != code_sync)
                                       : ~done_reg | (phase == LOAD);
+  assign enable       = ~rst_n | sync_enable | load_pending;
 
   // The code compare sees the code register through kit gates that hold it
   // at zero unless forced. Synthesis can't merge them away, so the compare
@@ -70,7 +71,6 @@ module cal_fsm (
       .B({4{force_sync[1]}}),
       .X(code_masked)
   );
-  assign enable       = ~rst_n | sync_enable | load_pending;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),

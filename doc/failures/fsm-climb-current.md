@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the synchronisers gated, the kit-cell netlist of the logic still drew 5.56 µA from the rail while climbing (fsm_gates at tt, comparator stand-in on its own supply, five whole clock periods) against the 3.3 µA that the architecture gives the logic and its clock input. Ten flip-flops are clocked each cycle.
+With the synchronisers gated, the kit-cell netlist of the logic still draws 5.42 µA from the rail while climbing (fsm_gates at tt, comparator stand-in on its own supply, five whole clock periods) against the 3.3 µA that the architecture gives the logic and its clock input. Ten flip-flops are clocked each cycle.
 
 ## Cause
 
@@ -10,17 +10,17 @@ The budget counts only clock power from the Liberty tables, about 0.23 µA a fli
 
 | cells | current |
 |---|---|
-| 10 clocked and 12 idle flip-flops, with their output loads | 2.02 µA |
-| combinational logic (120 cells) | 2.44 µA |
+| 10 clocked and 12 idle flip-flops, with their output loads | 2.00 µA |
+| combinational logic (119 cells) | 2.27 µA |
 | output drivers (buf_2) | 0.66 µA |
 | valid clock buffer | 0.36 µA |
 | three clock gates | 0.41 µA |
 
-The combinational logic is the largest part. hit changes twice in every cycle, once when tilt follows the new state after valid and once at the next decision, and each change runs through the next-state logic of every state bit. The first cut's 8.6 µA fits the same split, with twelve more flip-flops clocked.
+The groups add up to 5.7 µA, a little above the bench figure. The combinational logic is the largest part. hit changes twice in every cycle, once when tilt follows the new state after valid and once at the next decision, and each change runs through the next-state logic of every state bit. The first cut's 8.6 µA fits the same split, with twelve more flip-flops clocked.
 
 ## Fix
 
-Open. Two attempts drew more, not less, and were dropped:
+Partly. A compare of the code register with code_sync in the clock gate enable toggled with every step and cost about 0.2 µA, so it now sees the code register through kit AND gates held low unless force is synchronised high. Two other attempts drew more and were dropped:
 
 | attempt | result at tt |
 |---|---|
