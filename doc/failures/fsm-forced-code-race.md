@@ -2,11 +2,11 @@
 
 ## What failed
 
-In the rail_current bench at tt, with the logic on kit cells inside the whole macro, code 15 was forced after the logic had frozen at code 8. The code went to 9 and stayed there, and the clock gate closed as if the load had finished. The Icarus benches passed, since their cells have no delay.
+In the rail_current bench at tt (direct run with every node saved), with the logic on kit cells inside the whole macro, code 15 was forced after the logic had frozen at code 8. The code went to 9 and stayed there, and the clock gate closed as if the load had finished. The Icarus benches passed, since their cells have no delay.
 
 ## Cause
 
-Both synchroniser stages took the rising clock edge, and the state flip-flops take force_sync and code_sync on valid. The real comparator raises valid within about a nanosecond of the strobe, so valid reached the state flip-flops while code_sync was still changing behind the extra clock gate. Bits 0 and 3 were taken new and bits 1 and 2 old.
+A race, judging by the mixed result. Both synchroniser stages took the rising clock edge, and the state flip-flops take force_sync and code_sync on valid. The comparator raises valid shortly after the strobe, so valid could reach the state flip-flops while code_sync was still changing behind the extra clock gate. Bit 0 was taken new and bits 1 and 2 old (bit 3 was already set).
 
 ## Fix
 
