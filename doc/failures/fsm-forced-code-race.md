@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the rail_current bench at tt (direct run with every node saved), with the logic on kit cells inside the whole macro, code 15 was forced after the logic had frozen at code 8. The code went to 9 and stayed there, and the clock gate closed as if the load had finished. The Icarus benches passed, since their cells have no delay.
+In the rail_current bench at tt (a direct ngspice probe of the same deck), with the logic on kit cells inside the whole macro, code 15 was forced after the logic had frozen at code 8. The code went to 9 and stayed there, and the clock gate closed as if the load had finished. The Icarus benches passed, since their cells have no delay.
 
 ## Cause
 
