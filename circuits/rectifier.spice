@@ -53,8 +53,11 @@ xjd vss dnwlocal rectifier_ps2dn area=86.4 perim=42.8
 
 * kit junctions without their series resistance
 * The kit's pw2dn and ps2dn carry rs = 900e-12, which adds an internal node to each
-* junction and made the whole macro stall on the p-wells. These copies set rs = 0 and
-* change nothing else; tests/unit/junction_copy.sh holds them to the kit's subcircuits.
+* junction and made the whole macro stall on the p-wells. These copies set rs = 0, and
+* fcs = 0.9 in place of the default 0.5: with the default, ngspice stops with timestep too
+* small as soon as a junction's forward bias reaches half of php (0.267 V), with the kit's
+* model as much as with a copy. Nothing else is changed, so current and reverse capacitance
+* are the kit's; tests/unit/junction_copy.sh holds them to the kit's subcircuits.
 .subckt  rectifier_pw2dn a c mult=1
 + area=1 perim=1
 
@@ -77,6 +80,7 @@ Drectifier_pw2dn a c diodeint area = {area} pj = {perim}
 + cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
 + mjsw = 0.23357
 + php = 0.5348
++ fcs = 0.9
 + cta = 0.0016157
 + ctp = 0.0008
 + tpb = 0.0025003
@@ -141,6 +145,7 @@ Drectifier_ps2dn a c rectifier_ps2dn_diode area = {area} pj = {perim}
 + cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
 + mjsw = 0.20024
 + php = 0.5348
++ fcs = 0.9
 + cta = 0.0016157
 + ctp = 0.0008
 + tpb = 0.0025003

@@ -32,7 +32,15 @@ foreach bias -1.0 -0.5 0.0 0.3 0.45 0.6 0.7
   let worst_iv = max(worst_iv, max(abs(kit_w/copy_w - 1), abs(kit_d/copy_d - 1)))
   let cap_w = abs(@d.xkw.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd]/@d.xcw.drectifier_pw2dn[cd] - 1)
   let cap_d = abs(@d.xkd.dsky130_fd_pr__model__parasitic__diode_ps2dn[cd]/@d.xcd.drectifier_ps2dn[cd] - 1)
-  let worst_cv = max(worst_cv, max(cap_w, cap_d))
+
+* capacitance is held to the kit below half of php, where the copies' fcs = 0.9 changes nothing;
+* above it the difference is printed only
+  if $bias < 0.25
+    let worst_cv = max(worst_cv, max(cap_w, cap_d))
+  else
+    let forward_cv_pct = 100*max(cap_w, cap_d)
+    echo "forward_cv_pct at $bias V = $&forward_cv_pct"
+  end
 
 * the copy's terminal current is its junction current
   if $bias > 0.25
