@@ -1,6 +1,6 @@
 * 50 ohm rf source with the l-match and pad
 * the series inductor is fixed for every corner and frequency; its loss resistance gives q 15 at 2.45 GHz
-* 20 nH is an estimate for the rectifier and start-up rectifier together, not yet tuned on a whole-macro run (25 nH suited the rectifier alone)
+* 20 nH sits just below resonance with the two rectifiers (about 95 fF at tt), which suits the higher pad capacitance at ss_cold; wire loads are not in that figure
 
 .param pavail={1e-3*pwr(10,pin_dbm/10)}
 .param vsource={sqrt(8*50*pavail)}

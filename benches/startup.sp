@@ -1,60 +1,151 @@
-start-up rectifier from zero charge with clamp and power-on reset on the rail
+startup: start-up rectifier from zero charge through the rf source, main rectifier on the pad
+
+.include ../circuits/rectifier.spice
 .include ../circuits/startup.spice
 .include ../circuits/clamp.spice
 .include ../circuits/por.spice
+.include rf_source.inc
 
-.param vrf = 0.8
-.param t_done = 1.2e-6
+.param pin_dbm=-10 freq=2.45e9 vclk=1.8
+.param t_done=2.0u tstop=3.0u
+.param i_cal=5.5u i_frozen=2.4u
 
-* rf behind 100 ohm
-vsrc src 0 sin(0 {vrf} 2.45e9)
-rsrc src rf 100
+* pad ammeters
+vmain rf rf_main 0
+vstart rf rf_start 0
 
-* done from the logic
-vdone done_src 0 pwl(0 0 {t_done} 0 {t_done+200e-12} {vclk})
-rdone done_src done 1k
+* main rectifier at code 0, deep n-wells on the rail
+xr rf_main vout 0 rail well1 well2 well3 well4 well5 well6 node2 node4 rectifier
+rload vout 0 100k
 
-xstart rf rail 0 done startup
-xclamp rail 0 clamp
+* control rail
+xstart rf_start rail 0 done startup
+vclamp rail rail_clamp 0
+xclamp rail_clamp 0 clamp
 xpor rail 0 por_n por
-
-* rail load
-* resistors set 2.4 uA at 1.8 V throughout and 6 uA while calibrating
-rfrozen rail 0 750k
-vcal cal 0 pwl(0 {vclk} {t_done} {vclk} {t_done+200e-12} 0)
-rcal rail calsw 500k
-xcal calsw cal 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * por_n drives one synchroniser input
 xsp sync_n por_n rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsn sync_n por_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* done at rail level with a 200 ps edge
+bdone done_src 0 v = v(rail)*ramp_done(time)
+rdone done_src done 1k
+
+* logic load on the rail
+* the calibrating current flows only while por_n is high, the frozen current from done on; both fall off
+* below about 0.1 V like a transistor sink
+bload rail 0 i = (i_cal*min(max((v(por_n)-0.9)/0.2, 0), 1)*(1-ramp_done(time)) + i_frozen*ramp_done(time))*(1 - exp(-max(v(rail), 0)/0.03))
+.func ramp_done(t) {min(max((t-t_done)/200p, 0), 1)}
+
+* measurement constants, read back in the control section
+vkdone kdone 0 {t_done}
+vkstop kstop 0 {tstop}
+vkwindow kwindow 0 {49/freq}
+vkfreq kfreq 0 {freq}
+vkavail kavail 0 {pavail}
+vkrmatch krmatch 0 {rmatch}
+
+.tran 20p {tstop} 0 20p uic
+.save v(rail) v(done) v(vout) v(rf) v(rfm) i(lmatch) i(vmain) i(vstart) i(vclamp)
+.save v(kdone) v(kstop) v(kwindow) v(kfreq) v(kavail) v(krmatch)
+
 .control
 set num_threads=1
-save v(rail) v(rf) i(vsrc)
-tran 10p 2.4u 0 10p
+run
+let t_done = v(kdone)[0]
+let tstop = v(kstop)[0]
+let window = v(kwindow)[0]
+let freq = v(kfreq)[0]
+let pavail = v(kavail)[0]
+let rmatch = v(krmatch)[0]
+let cal_to = t_done
+let cal_from = t_done - window
+let end_to = tstop
+let end_from = tstop - window
 
 * rail
-meas tran rail_end_v avg v(rail) from=1.0u to=1.2u
-meas tran rail_frozen_v avg v(rail) from=2.3u to=2.4u
+meas tran rail_end_v avg v(rail) from=$&cal_from to=$&cal_to
+meas tran rail_frozen_v avg v(rail) from=$&end_from to=$&end_to
 meas tran rail_max_v max v(rail)
-
-* time to 1.75 V; a rail that never gets there leaves t_rail undefined and no figure printed
-meas tran t_rail when v(rail)=1.75 rise=1
-let t_rail_us = 1e6*t_rail
-
-* power into the rf pin over whole rf periods
-let p_in = -v(rf)*i(vsrc)
-meas tran p_cal avg p_in from=0.7u to=1.2u
-meas tran p_frozen avg p_in from=1.9u to=2.4u
-let p_rf_uw = 1e6*p_cal
-let p_rf_frozen_uw = 1e6*p_frozen
-
 echo "rail_end_v = $&rail_end_v"
-echo "t_rail_us = $&t_rail_us"
-echo "p_rf_uw = $&p_rf_uw"
 echo "rail_frozen_v = $&rail_frozen_v"
-echo "p_rf_frozen_uw = $&p_rf_frozen_uw"
 echo "rail_max_v = $&rail_max_v"
+
+* time to 1.75 V, printed only if the rail gets there
+let t_rail = -1
+meas tran t_rail when v(rail)=1.75 rise=1
+if t_rail > 0
+  let t_rail_us = t_rail*1e6
+  echo "t_rail_us = $&t_rail_us"
+end
+
+* clamp and main rectifier after done
+meas tran i_clamp avg i(vclamp) from=$&end_from to=$&end_to
+let i_clamp_ua = i_clamp*1e6
+echo "i_clamp_ua = $&i_clamp_ua"
+meas tran vout_v avg v(vout) from=$&end_from to=$&end_to
+echo "vout_v = $&vout_v"
+
+* power split over whole rf periods, calibrating then frozen
+let p_enter = v(rfm)*i(lmatch)
+let p_coil = i(lmatch)*i(lmatch)*rmatch
+let p_start = v(rf)*i(vstart)
+let p_main = v(rf)*i(vmain)
+meas tran cal_enter avg p_enter from=$&cal_from to=$&cal_to
+meas tran cal_coil avg p_coil from=$&cal_from to=$&cal_to
+meas tran cal_start avg p_start from=$&cal_from to=$&cal_to
+meas tran cal_main avg p_main from=$&cal_from to=$&cal_to
+meas tran cal_vout avg v(vout) from=$&cal_from to=$&cal_to
+meas tran end_enter avg p_enter from=$&end_from to=$&end_to
+meas tran end_coil avg p_coil from=$&end_from to=$&end_to
+meas tran end_start avg p_start from=$&end_from to=$&end_to
+meas tran end_main avg p_main from=$&end_from to=$&end_to
+let p_avail_uw = pavail*1e6
+let p_enter_cal_uw = cal_enter*1e6
+let p_coil_cal_uw = cal_coil*1e6
+let p_start_cal_uw = cal_start*1e6
+let p_main_cal_uw = cal_main*1e6
+let p_load_cal_uw = cal_vout*cal_vout/100e3*1e6
+let p_enter_frozen_uw = end_enter*1e6
+let p_coil_frozen_uw = end_coil*1e6
+let p_start_frozen_uw = end_start*1e6
+let p_main_frozen_uw = end_main*1e6
+let p_load_frozen_uw = vout_v*vout_v/100e3*1e6
+echo "p_avail_uw = $&p_avail_uw"
+echo "p_enter_cal_uw = $&p_enter_cal_uw"
+echo "p_coil_cal_uw = $&p_coil_cal_uw"
+echo "p_start_cal_uw = $&p_start_cal_uw"
+echo "p_main_cal_uw = $&p_main_cal_uw"
+echo "p_load_cal_uw = $&p_load_cal_uw"
+echo "p_enter_frozen_uw = $&p_enter_frozen_uw"
+echo "p_coil_frozen_uw = $&p_coil_frozen_uw"
+echo "p_start_frozen_uw = $&p_start_frozen_uw"
+echo "p_main_frozen_uw = $&p_main_frozen_uw"
+echo "p_load_frozen_uw = $&p_load_frozen_uw"
+
+* pad admittance of both blocks at the carrier, calibrating
+let wt = 2*pi*freq*time
+let v_re = v(rf)*cos(wt)
+let v_im = v(rf)*sin(wt)
+let i_pad = i(vmain) + i(vstart)
+let i_re = i_pad*cos(wt)
+let i_im = i_pad*sin(wt)
+meas tran vr avg v_re from=$&cal_from to=$&cal_to
+meas tran vi avg v_im from=$&cal_from to=$&cal_to
+meas tran ir avg i_re from=$&cal_from to=$&cal_to
+meas tran ii avg i_im from=$&cal_from to=$&cal_to
+let vmag2 = vr*vr + vi*vi
+let g_pad = (ir*vr + ii*vi)/vmag2
+let b_pad = (ii*vr - ir*vi)/vmag2
+let r_pad_kohm = 1e-3/g_pad
+let c_blocks_ff = 1e15*abs(b_pad)/(2*pi*freq)
+let v_pad_peak = 2*sqrt(vmag2)
+echo "r_pad_kohm = $&r_pad_kohm"
+echo "c_blocks_ff = $&c_blocks_ff"
+echo "v_pad_peak = $&v_pad_peak"
+
+shell sh $ROOT/scripts/cpu_time
+quit
 .endc
 .end

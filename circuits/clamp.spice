@@ -62,6 +62,12 @@ xm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * splits the poles and moves the rail pole out to gm of the shunt over the rail capacitance
 xcc ctl rail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* ramp divider
+* 0.5 pF to vss keeps the shunt gate below a sixth of the rail while the rail ramps and the amplifier
+* is still unbiased; with the miller capacitor alone it followed two thirds of the rail and the shunt
+* held the rail near 0.7 V
+xcg ctl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
 * shunt
 xsh rail gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

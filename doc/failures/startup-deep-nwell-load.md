@@ -1,0 +1,13 @@
+# Start-up rectifier: p-well junctions load the pad
+
+## What failed
+
+With gate-compensated diodes and no deep n-well junctions in the netlist, the start-up rectifier gave 5.2 µA into a held 1.65 V rail at -10 dBm, tt, with the main rectifier on the pad (schematic, 22 nH). Adding the p-well to deep n-well junction of every diode whose body is at its anode (12 µm² and 15 µm each) cut that to 0.68 µA at 22 nH and 3.3 µA with the series inductance retuned to 20.5 nH.
+
+## Cause
+
+Diodes 2, 4, 6 and 8 have their anodes, and so their p-wells, on the odd nodes, which swing with the pad. Each p-well junction adds about 7 fF from an odd node to the rail, which is an ac ground. Seen from the pad the start-up rectifier grew from about 29 fF to about 48 to 56 fF, which raised the input Q and detuned the match.
+
+## Fix
+
+Minimum p-wells of 3.5 x 2 µm (7 µm², 11 µm), gate capacitors of 0.1 pF and coupling capacitors of 0.29 pF, with the series inductance retuned to 20 nH, gave 3.5 µA into 1.65 V at -10 dBm, tt. Those p-wells on the odd nodes then stalled the solver (see the note on p-wells on swinging anodes), so diodes 2, 4, 6 and 8 were moved to the substrate, which removes their p-well load from the pad altogether. Both rectifiers together now present about 94 fF and 8.7 kohm at the pad at -10 dBm, tt. The calibrating current of 5.5 µA is still not reached.
