@@ -47,7 +47,7 @@ vkavail kavail 0 {pavail}
 vkrmatch krmatch 0 {rmatch}
 
 .tran 20p {tstop} 0 20p uic
-.save v(rail) v(done) v(vout) v(rf) v(rfm) i(lmatch) i(vmain) i(vstart) i(vclamp)
+.save v(rail) v(por_n) v(done) v(vout) v(rf) v(rfm) i(lmatch) i(vmain) i(vstart) i(vclamp)
 .save v(kdone) v(kstop) v(kwindow) v(kfreq) v(kavail) v(krmatch)
 
 .control
@@ -63,6 +63,11 @@ let cal_to = t_done
 let cal_from = t_done - window
 let end_to = tstop
 let end_from = tstop - window
+
+* power-on release before done, 1 if the calibrating load was drawn
+meas tran por_high max v(por_n) from=0 to=$&cal_to
+let por_released = por_high gt 0.9
+echo "por_released = $&por_released"
 
 * rail
 meas tran rail_end_v avg v(rail) from=$&cal_from to=$&cal_to

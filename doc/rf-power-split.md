@@ -12,6 +12,7 @@ C is the capacitance of both rectifiers at the carrier. The pad's own 100 fF is 
 |---|---|---|---|---|---|---|---|
 | -10 dBm | tt | 93.6 fF | 193.6 fF | 8.73 kohm | 26 | 0.774 V | bench tt -10 |
 | -10 dBm | ss_cold | 108.2 fF | 208.2 fF | 16.3 kohm | 52 | 0.814 V | bench ss_cold -10 |
+| -10 dBm | ff_hot | 80.2 fF | 180.2 fF | 6.53 kohm | 18 | 0.705 V | bench ff_hot -10 |
 | -8 dBm | tt | 95.2 fF | 195.2 fF | 4.49 kohm | 13.5 | 0.849 V | probe -8 done low |
 | -5 dBm | tt | 98.2 fF | 198.2 fF | 2.23 kohm | 6.8 | 0.957 V | probe -5 done low |
 
@@ -26,6 +27,7 @@ All values are in µW and are means over whole RF periods. "Past the source" is 
 | -10 dBm | done low | 100 | 88.8 | 55.1 | 21.9 | 12.0 | 0.77 | bench tt -10 |
 | -10 dBm | done high | 100 | 89.1 | 55.4 | 21.9 | 12.0 | 0.76 | bench tt -10 |
 | -10 dBm | done low, ss_cold | 100 | 90.5 | 70.5 | 10.2 | 9.9 | 0.46 | bench ss_cold -10 |
+| -10 dBm | done low, ff_hot | 100 | 77.2 | 39.7 | 27.0 | 10.7 | 0.73 | bench ff_hot -10 |
 | -8 dBm | done low | 158.5 | 151.8 | 69.5 | 58.3 | 24.2 | 2.86 | probe -8 done low |
 | -8 dBm | done high | 158.5 | 151.8 | 69.9 | 57.4 | 24.6 | 2.95 | probe -8 done high |
 | -5 dBm | done low | 316.2 | 307.6 | 93.9 | 166.8 | 46.9 | 8.49 | probe -5 done low |
@@ -35,7 +37,7 @@ The start-up rectifier converts about a fifth to a quarter of its share into the
 
 ## What the split shows
 
-At -10 dBm, tt, more than 60% of the power past the source is lost in the inductor, because Q_in is about 26. The start-up rectifier takes about a fifth of the available power and gives about 2.6 µA at 1.65 V, so the calibrating load of 5.5 µA is out of reach with this pad and this inductor Q. At ss_cold the rectifiers conduct less, Q_in doubles and the start-up rectifier gets only 10 µW.
+At -10 dBm, tt, more than 60% of the power past the source is lost in the inductor, because Q_in is about 26. The start-up rectifier takes about a fifth of the available power and gives about 2.6 µA at 1.65 V, so the calibrating load of 5.5 µA is out of reach with this pad and this inductor Q. At ss_cold the rectifiers conduct less, Q_in doubles and the start-up rectifier gets only 10 µW. At ff_hot the pad is better matched (Q_in about 18) but reflects 23% of the available power, because 20 nH sits further below resonance with the smaller capacitance there.
 
 At -8 and -5 dBm the start-up rectifier takes more than twice the power of the main rectifier, with done high as well as low. Its strong section is a single diode beside diode 3, so done removes only a few percent of its share. The main rectifier then gives 0.54 V into 100 kohm at -8 dBm (probe, 400 ns), short of the 1.0 V that the specification asks. A keep-alive section that limits its own current, or a strong section that carries most of the chain, is needed before the main rectifier can have the pad after done.
 
@@ -45,6 +47,7 @@ At -8 and -5 dBm the start-up rectifier takes more than twice the power of the m
 |---|---|---|
 | bench tt -10 | startup bench from zero charge, 3 µs, done at 2 µs | tt, -10 dBm, 20 nH |
 | bench ss_cold -10 | the same | ss_cold, -10 dBm, 20 nH |
+| bench ff_hot -10 | the same | ff_hot, -10 dBm, 20 nH |
 | probe -8 done low, probe -8 done high | main and start-up rectifiers on the pad, rail held at 1.8 V through 100 ohm, 400 ns, means over the last 40 ns | tt models at 27 C, -8 dBm, 20 nH |
 | probe -5 done low, probe -5 done high | the same | tt models at 27 C, -5 dBm, 20 nH |
 
