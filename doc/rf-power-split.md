@@ -33,13 +33,13 @@ All values are in µW and are means over whole RF periods. "Past the source" is 
 | -5 dBm | done low | 316.2 | 307.6 | 93.9 | 166.8 | 46.9 | 8.49 | probe -5 done low |
 | -5 dBm | done high | 316.2 | 307.8 | 94.8 | 164.8 | 48.3 | 8.87 | probe -5 done high |
 
-The start-up rectifier converts about a fifth to a quarter of its share into the rail: 2.64 µA into 1.65 V from 21.2 µW at -10 dBm, 8.1 µA into 1.8 V from 58.3 µW at -8 dBm and 22.4 µA into 1.8 V from 166.8 µW at -5 dBm (probes with the rail held, done low).
+In the 400 ns probes the start-up rectifier converted about a fifth to a quarter of its share into the rail: 2.64 µA into 1.65 V from 21.2 µW at -10 dBm, 8.1 µA into 1.8 V from 58.3 µW at -8 dBm and 22.4 µA into 1.8 V from 166.8 µW at -5 dBm (rail held, done low). Those currents are not settled. Run to 1.2 µs the -10 dBm figure fell to 1.50 µA from 21.8 µW, and to 2.4 µs to 1.21 µA from 22.2 µW, so the settled conversion is nearer 12%. The power figures themselves moved by less than 3% between 0.4 and 1.2 µs.
 
 ## What the split shows
 
-At -10 dBm, tt, more than 60% of the power past the source is lost in the inductor, because Q_in is about 26. The start-up rectifier takes about a fifth of the available power and gives about 2.6 µA at 1.65 V, so the calibrating load of 5.5 µA is out of reach with this pad and this inductor Q. At ss_cold the rectifiers conduct less, Q_in doubles and the start-up rectifier gets only 10 µW. At ff_hot the pad is better matched (Q_in about 18) but reflects 23% of the available power, because 20 nH sits further below resonance with the smaller capacitance there.
+At -10 dBm, tt, more than 60% of the power past the source is lost in the inductor, because Q_in is about 26. The start-up rectifier takes about a fifth of the available power and gives about 1.2 µA at 1.65 V once settled, so the calibrating load of 5.5 µA is out of reach with this pad, this inductor Q and this rectifier. At ss_cold the rectifiers conduct less, Q_in doubles and the start-up rectifier gets only 10 µW. At ff_hot the pad is better matched (Q_in about 18) but reflects 23% of the available power, because 20 nH sits further below resonance with the smaller capacitance there.
 
-At -8 and -5 dBm the start-up rectifier takes more than twice the power of the main rectifier, with done high as well as low. Its strong section is a single diode beside diode 3, so done removes only a few percent of its share. The main rectifier then gives 0.54 V into 100 kohm at -8 dBm (probe, 400 ns), short of the 1.0 V that the specification asks. A keep-alive section that limits its own current, or a strong section that carries most of the chain, is needed before the main rectifier can have the pad after done.
+At -8 and -5 dBm the start-up rectifier takes more than twice the power of the main rectifier, with done high as well as low. Its strong section is a single diode beside diode 3, so done removes only a few percent of its share. The main rectifier then gives 0.54 V into 100 kohm at -8 dBm (probe, 400 ns, and 0.53 V at 1.2 µs), short of the 1.0 V that the specification asks. A keep-alive section that limits its own current, or a strong section that carries most of the chain, is needed before the main rectifier can have the pad after done.
 
 ## Runs
 
@@ -50,5 +50,6 @@ At -8 and -5 dBm the start-up rectifier takes more than twice the power of the m
 | bench ff_hot -10 | the same | ff_hot, -10 dBm, 20 nH |
 | probe -8 done low, probe -8 done high | main and start-up rectifiers on the pad, rail held at 1.8 V through 100 ohm, 400 ns, means over the last 40 ns | tt models at 27 C, -8 dBm, 20 nH |
 | probe -5 done low, probe -5 done high | the same | tt models at 27 C, -5 dBm, 20 nH |
+| long probes | the same held-rail deck run to 1.2 and 2.4 µs | tt models at 27 C, -10 and -8 dBm, 20 nH |
 
 The startup bench stops with "timestep too small" at -8 dBm and above on a p-well node of the main rectifier, so the -8 and -5 dBm figures come from the held-rail probes.
