@@ -33,7 +33,7 @@ All values are in µW and are means over whole RF periods. "Past the source" is 
 | -5 dBm | done low | 316.2 | 307.6 | 93.9 | 166.8 | 46.9 | 8.49 | probe -5 done low |
 | -5 dBm | done high | 316.2 | 307.8 | 94.8 | 164.8 | 48.3 | 8.87 | probe -5 done high |
 
-In the 400 ns probes the start-up rectifier converted about a fifth to a quarter of its share into the rail: 2.64 µA into 1.65 V from 21.2 µW at -10 dBm, 8.1 µA into 1.8 V from 58.3 µW at -8 dBm and 22.4 µA into 1.8 V from 166.8 µW at -5 dBm (rail held, done low). Those currents are not settled. Run to 1.2 µs the -10 dBm figure fell to 1.50 µA from 21.8 µW, and to 2.4 µs to 1.21 µA from 22.2 µW, so the settled conversion is nearer 12%. The power figures themselves moved by less than 3% between 0.4 and 1.2 µs.
+In the 400 ns probes the start-up rectifier converted about a fifth to a quarter of its share into the rail: 2.64 µA into 1.65 V from 21.2 µW at -10 dBm, 8.1 µA into 1.8 V from 58.3 µW at -8 dBm and 22.4 µA into 1.8 V from 166.8 µW at -5 dBm (rail held, done low). Those currents are not settled. Run to 1.2 µs the -10 dBm figure fell to 1.50 µA from 21.8 µW, and to 2.4 µs to 1.21 µA from 22.2 µW, so the conversion falls to about 9% and is still falling. The power figures themselves moved by less than 3% between 0.4 and 1.2 µs.
 
 ## What the split shows
 
