@@ -43,15 +43,16 @@ xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .ends startup
 
-* low-vt diode with its gate lifted by one stage above the anode
+* low-vt diode with its gate biased from the cathode's dc level
 .subckt startup_diode anode cathode body vss
 
 * w 2 um: wider diodes added more pad capacitance than forward current
 xm anode gate cathode body sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate bias
-* the gate takes the cathode's dc level through 1 Mohm and the anode's rf through 0.1 pF,
-* so it stays one stage step above the anode in both half cycles
+* the gate takes the cathode's dc level through 1 Mohm and the anode's rf through 0.1 pF; settled at
+* -10 dBm this lifts diodes 1, 3, 5 and 7 by about 0.55 V and leaves 2, 4, 6 and 8 about 0.2 V low,
+* so the bias must come from a fraction of a stage step instead
 xr gate cathode vss sky130_fd_pr__res_xhigh_po w=0.35 l=136
 xk gate anode sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

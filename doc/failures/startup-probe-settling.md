@@ -6,8 +6,18 @@ The start-up rectifier was sized on held-rail runs of 400 ns (rail held through 
 
 ## Cause
 
-Not found yet. The rectifier takes the same power while its output current falls, so more of each cycle's charge flows backwards as the run goes on. The gate bias of each diode settles through 1 Mohm, and the levels it settles to, together with the node levels of the chain, appear to move on a time scale of about a microsecond. A chain with every gate at its anode gave only 0.24 µA at 1.2 µs, so the gate bias is still worth having.
+Each gate takes the dc level of its own cathode through 1 Mohm. That level is one stage step above the anode only while the chain is far from settled. Once settled, the odd nodes sit about one swing amplitude above the even node below them, because diodes 1, 3, 5 and 7 clamp their troughs. At -10 dBm, tt, 1.65 V rail, the means over 40 ns at 0.4 µs and 2.4 µs were:
+
+| node | 0.4 µs | 2.4 µs |
+|---|---|---|
+| node2, anode of diode 3 | 0.297 V | 0.617 V |
+| gate of diode 3 | 0.618 V | 1.174 V |
+| node3, anode of diode 4 | 0.683 V | 1.174 V |
+| gate of diode 4 | 0.617 V | 0.972 V |
+| node7, anode of diode 8 | 1.332 V | 1.848 V |
+
+So diodes 1, 3, 5 and 7 end up with about 0.55 V of gate bias and conduct backwards on every crest, and diodes 2, 4, 6 and 8 end up about 0.2 V below their anodes. The rectifier still takes the same power, but its net current falls. A chain with every gate at its anode gave only 0.24 µA at 1.2 µs, so some gate bias is still needed.
 
 ## Fix
 
-Not found yet. Every sizing choice in the start-up rectifier notes rests on 400 ns figures and must be checked again on runs of 2 µs or more, and design figures are taken from the startup bench or from held-rail runs of at least 2 µs.
+Not built yet. The gate bias must be a fixed fraction of a stage step, for example from a divider between the anode's and the cathode's dc levels on the dc-anode diodes and between two even nodes on the rf-anode diodes, and every sizing choice must be checked on runs of 2 µs or more. Until then the figures in the start-up notes that come from 400 ns held-rail runs overstate the settled current.
