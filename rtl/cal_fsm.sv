@@ -43,6 +43,8 @@ module cal_fsm (
   logic       climbed;
   logic       hit;
   logic       track_ref;
+  logic [3:0] code_out;
+  logic       strobe_out;
   logic [3:0] code_reg;
   logic       done_reg;
   logic       tilt_level;
@@ -210,12 +212,20 @@ module cal_fsm (
   // comes through the clock gate. Tracking resumes only when the clock falls,
   // which avoids a race with the state that valid has just loaded.
   assign track_ref = (phase == LOAD) || (phase == REFERENCE);
-  assign switch_a  = ~done_reg & ~clk & (track_ref ? ~reference_on_b : reference_on_b);
-  assign switch_b  = ~done_reg & ~clk & (track_ref ? reference_on_b : ~reference_on_b);
+  assign switch_a  = rst_n & ~done_reg & ~clk & (track_ref ? ~reference_on_b : reference_on_b);
+  assign switch_b  = rst_n & ~done_reg & ~clk & (track_ref ? reference_on_b : ~reference_on_b);
+
+  // held off in reset
+  // Until the release the rail carries only clamp, POR and bias, so the DAC sees code 0 and the
+  // comparator and holds stay idle. The code steps to 8 with the first synchroniser stage, a
+  // cycle and a half before the reference sample, so the wells have settled by then. rst_n
+  // rises while gclk is low, so the gated strobe starts with a whole pulse.
+  assign code_out   = reset_sync[0] ? code_reg : 4'd0;
+  assign strobe_out = gclk & rst_n;
 
   // output drivers for the analog loads
   sky130_fd_sc_hd__buf_2 driver[8:0] (
-      .A({done_reg, tilt_level, switch_b, switch_a, gclk, code_reg}),
+      .A({done_reg, tilt_level, switch_b, switch_a, strobe_out, code_out}),
       .X({done, tilt, sample_b, sample_a, strobe, code})
   );
 

@@ -57,10 +57,12 @@ module reset_tb;
       unknown_outputs = unknown_outputs + 1;
     end
 
+  // in reset the dac, the comparator and the holds are held off
   task automatic expect_reset_state(input string name);
-    if (code !== 4'd8 || done !== 1'b0 || sample_b !== 1'b0) begin
+    if (code !== 4'd0 || done !== 1'b0 || strobe !== 1'b0 || sample_a !== 1'b0 || sample_b !== 1'b0) begin
       failures = failures + 1;
-      $display("error: %s: code %b done %b sample_b %b in reset", name, code, done, sample_b);
+      $display("error: %s: code %b done %b strobe %b sample %b%b in reset", name, code, done, strobe,
+               sample_a, sample_b);
     end
   endtask
 
