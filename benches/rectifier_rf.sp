@@ -43,7 +43,7 @@ vkstop kstop 0 {tstop}
 vkwindow kwindow 0 {49/freq}
 
 * the chain starts from zero charge, because the rectifier's operating point without rf is false,
-* while bias and dac start from their own operating point, since their gate line takes tens of us to settle from zero
+* while bias and dac start from their own operating point; bias_startup covers their start from zero charge
 .ic v(xr.node1)=0 v(node2)=0 v(xr.node3)=0 v(node4)=0 v(xr.node5)=0 v(vout)=0
 .tran 20p {tstop} 0 20p
 

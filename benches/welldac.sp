@@ -1,4 +1,4 @@
-well dac into well resistors: well bias, net node currents and rail current by code
+well dac into well resistors: well bias, net node currents, rail current and code-step residue
 .include ../circuits/welldac.spice
 .include ../circuits/bias.spice
 
@@ -9,12 +9,20 @@ well dac into well resistors: well bias, net node currents and rail current by c
 .param bit3 = 0
 
 vrail rail 0 {vrail}
+vdacrail rail raildac 0
 
-* code bits, bit 3 steps up at 200 ns for the settling figure
-vb0 b0s 0 {bit0*vrail}
-vb1 b1s 0 {bit1*vrail}
-vb2 b2s 0 {bit2*vrail}
-vb3 b3s 0 pwl(0 {bit3*vrail} 200n {bit3*vrail} 200.2n {vrail})
+* code bits, a static part for the dc codes in series with the staircase
+vb0 b0a 0 {bit0*vrail}
+vb1 b1a 0 {bit1*vrail}
+vb2 b2a 0 {bit2*vrail}
+vb3 b3a 0 {bit3*vrail}
+
+* staircase 0 to 15 and back to 0, one code every 500 ns
+vs0 b0s b0a pwl(0n 0 500n 0 500.2n {vrail} 1000n {vrail} 1000.2n 0 1500n 0 1500.2n {vrail} 2000n {vrail} 2000.2n 0 2500n 0 2500.2n {vrail} 3000n {vrail} 3000.2n 0 3500n 0 3500.2n {vrail} 4000n {vrail} 4000.2n 0 4500n 0 4500.2n {vrail} 5000n {vrail} 5000.2n 0 5500n 0 5500.2n {vrail} 6000n {vrail} 6000.2n 0 6500n 0 6500.2n {vrail} 7000n {vrail} 7000.2n 0 7500n 0 7500.2n {vrail} 8000n {vrail} 8000.2n 0 8500n 0 8500.2n {vrail} 9000n {vrail} 9000.2n 0 9500n 0 9500.2n {vrail} 10000n {vrail} 10000.2n 0 10500n 0 10500.2n {vrail} 11000n {vrail} 11000.2n 0 11500n 0 11500.2n {vrail} 12000n {vrail} 12000.2n 0 12500n 0 12500.2n {vrail} 13000n {vrail} 13000.2n 0 13500n 0 13500.2n {vrail} 14000n {vrail} 14000.2n 0 14500n 0 14500.2n {vrail} 15000n {vrail} 15000.2n 0)
+vs1 b1s b1a pwl(0n 0 1000n 0 1000.2n {vrail} 2000n {vrail} 2000.2n 0 3000n 0 3000.2n {vrail} 4000n {vrail} 4000.2n 0 5000n 0 5000.2n {vrail} 6000n {vrail} 6000.2n 0 7000n 0 7000.2n {vrail} 8500n {vrail} 8500.2n 0 9500n 0 9500.2n {vrail} 10500n {vrail} 10500.2n 0 11500n 0 11500.2n {vrail} 12500n {vrail} 12500.2n 0 13500n 0 13500.2n {vrail} 14500n {vrail} 14500.2n 0)
+vs2 b2s b2a pwl(0n 0 2000n 0 2000.2n {vrail} 4000n {vrail} 4000.2n 0 6000n 0 6000.2n {vrail} 9500n {vrail} 9500.2n 0 11500n 0 11500.2n {vrail} 13500n {vrail} 13500.2n 0)
+vs3 b3s b3a pwl(0n 0 4000n 0 4000.2n {vrail} 11500n {vrail} 11500.2n 0)
+
 rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k
@@ -23,7 +31,7 @@ rb3 b3s b3 1k
 * the real bias reference
 xbias rail 0 ibias bias
 
-xdac rail 0 ibias b0 b1 b2 b3 well1 well2 well3 well4 well5 well6 node2 node4 vout welldac
+xdac raildac 0 ibias b0 b1 b2 b3 well1 well2 well3 well4 well5 well6 node2 node4 vout welldac
 
 * rectifier stand-in, 1 Mohm well resistors and about 40 fF of p-well
 xr1 well1 node2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
@@ -62,47 +70,99 @@ foreach code 0 8 15
   reset
   op
   let dvb = 1000 * (v(well1) - v(node2) + v(well2) - v(node2) + v(well3) - v(node4) + v(well4) - v(node4) + v(well5) - v(vout) + v(well6) - v(vout)) / 6
-  let spread = 1000 * (vecmax(v(well1) - v(node2)) - vecmin(v(well5) - v(vout)))
   let net2 = -1e9 * i(vn2)
   let net4 = -1e9 * i(vn4)
   let neto = -1e9 * i(vno)
-  let idd = -1e6 * i(vrail)
+  let idd = 1e6 * i(vdacrail)
+  let idd_bias = -1e6 * i(vrail) - idd
   echo dvb_code{$code}_mv = $&dvb
   echo net_node2_code{$code}_na = $&net2
   echo net_node4_code{$code}_na = $&net4
   echo net_vout_code{$code}_na = $&neto
   echo idd_code{$code}_ua = $&idd
   if $code = 15
-    echo idd_dac_ua = $&idd
     echo dvb15_mv = $&dvb
+    echo idd_bias_ua = $&idd_bias
     let vrs = 1000 * v(xbias.rs)
     echo bias_resistor_mv = $&vrs
   end
   if $code > 0
-    let worst = vecmax(abs(net2) + 0 * net4)
+    let worst = abs(net2)
     if abs(net4) > worst
       let worst = abs(net4)
     end
     if abs(neto) > worst
       let worst = abs(neto)
     end
-    let share = 100 * worst / ($code * 20)
+    let share = 100 * worst / ($code * 40)
     echo net_worst_code{$code}_pct = $&share
   end
 end
 
-* code 7 to 15 step, well 1 settling to 90 %
-alterparam bit0 = 1
-alterparam bit1 = 1
-alterparam bit2 = 1
+* staircase from the code-0 operating point
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam bit2 = 0
 alterparam bit3 = 0
 reset
-tran 1n 800n
-meas tran w_start find v(well1) at=199n
-meas tran w_end find v(well1) at=799n
-let w90 = w_start + 0.9 * (w_end - w_start)
-meas tran t90 when v(well1)=w90 rise=1 td=200n
-let settle = 1e9 * (t90 - 200n)
-echo settle_7to15_ns = $&settle
+tran 1n 15.5u 0 1n
+linearize v(well1) v(well2) v(well3) v(well4) v(well5) v(well6) v(node2) v(node4) v(vout)
+
+* residue 95 ns after each step, as a share of the step from the settled levels before and after
+let bias1 = v(well1) - v(node2)
+let bias2 = v(well2) - v(node2)
+let bias3 = v(well3) - v(node4)
+let bias4 = v(well4) - v(node4)
+let bias5 = v(well5) - v(vout)
+let bias6 = v(well6) - v(vout)
+let worst_up = 0
+let worst_down = 0
+let k = 1
+while k < 31
+  let i0 = k * 500 - 2
+  let i1 = k * 500 + 95
+  let i2 = k * 500 + 495
+  let w = 1
+  while w < 7
+    if w = 1
+      let trace = bias1
+    end
+    if w = 2
+      let trace = bias2
+    end
+    if w = 3
+      let trace = bias3
+    end
+    if w = 4
+      let trace = bias4
+    end
+    if w = 5
+      let trace = bias5
+    end
+    if w = 6
+      let trace = bias6
+    end
+    let step = trace[i2] - trace[i0]
+    let share = 100 * abs(trace[i1] - trace[i2]) / abs(step)
+    if k < 16
+      if share > worst_up
+        let worst_up = share
+      end
+    else
+      if share > worst_down
+        let worst_down = share
+      end
+    end
+    let w = w + 1
+  end
+  let k = k + 1
+end
+let residue = worst_up
+if worst_down > residue
+  let residue = worst_down
+end
+echo residue_up_pct = $&worst_up
+echo residue_down_pct = $&worst_down
+echo residue_pct = $&residue
 .endc
 .end
