@@ -94,7 +94,7 @@ foreach code 0 8 15
     if abs(neto) > worst
       let worst = abs(neto)
     end
-    let share = 100 * worst / ($code * 40)
+    let share = 100 * worst / ($code * 20)
     echo net_worst_code{$code}_pct = $&share
   end
 end
