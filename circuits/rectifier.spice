@@ -29,8 +29,7 @@ xd6 node5 vout well6 dnw vss rectifier_diode
 * one diode-connected nfet in its own p-well and deep n-well
 .subckt rectifier_diode anode cathode pwell dnw vss
 
-* three 4 um units: the kit's bins for 6 and 12 um stalled the whole-macro transient on the p-well
-* at 90 to 100 ns (timestep too small), where the 4 um bin ran through
+* 12 um as three 4 um units in one instance
 xm anode anode cathode pwell sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * well resistor to the own source, 1 Mohm, so 20 nA a code gives 20 mV of body bias
