@@ -2,7 +2,9 @@
 
 The 50 ohm source drives the pad through the series inductor of the L-match (20 nH, Q 15 at 2.45 GHz, so 20.5 ohm of loss resistance). The pad carries its own 100 fF, the main rectifier and the start-up rectifier. The loss in the inductor is set by the input Q of the pad, Q_in = ωRC, where C is the whole pad capacitance and R the parallel resistance of both rectifiers at the carrier. With the inductor tuned near resonance the share lost in it is roughly Q_in/(Q_in + 15).
 
-Every figure below is from the schematic. The runs are named in the last column and listed at the end.
+Every figure below is from the schematic. The runs are named in the last column and listed at the end. The tables were made with the gate-biased start-up rectifier that was tried and not kept, the first 4 µm main rectifier and 20 nH, so they describe that design.
+
+With the netlist as it now stands (first-cut start-up rectifier, 12 µm main diodes behind 0.8 pF, 20 nH), the startup bench at tt and -8 dBm gave these means over whole RF periods while calibrating and after freeze: 153 µW past the source, 85 and 87 µW lost in the inductor, 27 and 20 µW into the start-up rectifier, 41 and 45 µW into the main rectifier, and 7.6 and 8.5 µW into the 100 kohm load. The inductance is now 18.5 nH, which gave the main rectifier 0.93 V instead of 0.86 V with the rail held at 1.8 V.
 
 ## Pad seen by the source
 
