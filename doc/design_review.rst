@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - At -8 dBm, code 15, typical, a p-well held only by its deep n-well capacitance sees its terminal swing by about 0.4 V. The junction then rectifies about 12 µA against 0.3 µA of well current and ΔVB collapses.
      - fails rows
      - Each p-well is coupled by MIM capacitors to both terminals of its diode. ΔVB, junction current and peak forward bias of every well are measured with RF applied.
-     - rectifier_rf prints ΔVB, junction current and peak forward bias of every well. A run at code 15, tt, with the deep n-well tied hard gave ΔVB of -0.08 to -0.30 V against 0.3 V intended (the note on the deep n-well tie); its rows have not run in sign-off yet and stand in signoff/pending.
+     - rectifier_rf at code 15, -8 dBm, every corner prints ΔVB, junction current and peak forward bias of every well. Codes 0 and 8 are not run. A run at code 15, tt, with the deep n-well tied hard gave ΔVB of -0.08 to -0.30 V against 0.3 V intended (the note on the deep n-well tie); its rows have not run in sign-off yet and stand in signoff/pending.
    * - R5
      - A DAC return sink on node1 (which dips to about -0.27 V each cycle) or node3 conducts backwards and acts as a code-controlled rectifier.
      - fails rows
@@ -106,67 +106,67 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - At -10 dBm, tt, with both rectifiers on the pad, 61 to 65% of the available power is lost in the inductor and the start-up rectifier gives 1.4 µA into a held 1.8 V rail against a calibrating load of 6 µA.
      - blocks
      - A rail budget of 0.5 µA below release and 5.5 µA while calibrating; a start-up rectifier with a strong section that done disconnects and a keep-alive section; one series inductance for the whole macro; a lower input Q.
-     - startup bench through the real source at -10, -8 and -5 dBm with the main rectifier on the pad; powerup and fsm_gates print the calibrating rail current.
+     - startup bench through the real source with the main rectifier on the pad: with the calibrating load at -10 dBm the rail reached 1.40, 1.03 and 1.69 V at tt, ss_cold and ff_hot (startup_rail_10dbm, missed). fsm_gates prints the climbing current of the kit-cell logic (5.42 µA at tt, missed). doc/rf-power-split.md gives the pad impedance and the power split. The split into strong and keep-alive sections is not built.
    * - R14
      - The POR released by delay, not by threshold: 1.699 V (tt) and 1.658 V (ff_hot) on a 2 mV/µs ramp against DC trips of 1.677 and 1.643 V, 1.785 to 1.793 V on 0.1 to 20 µs ramps, and no re-assertion at ff_hot.
      - fails rows
      - A trip defined in DC and a comparator that is fast against the ramp.
-     - por bench with 0.1, 2, 20 and 200 µs ramps, an exponential settle and a slow fall, every corner (por_release, por_release_exp, por_reassert, por_current).
+     - por bench with 0.1, 2, 20 and 200 µs ramps, an exponential settle and a slow fall, every corner: release at 1.81 to 1.94 V on the faster ramps and 1.80 V at ss_cold on the exponential approach (missed); re-assertion at 1.34 to 1.39 V and 0.13 µA at most (met). A reference from PNP branches held the DC trip within 1.738 to 1.752 V over corners but needed 1 to 4 µs to settle from zero, so it was not kept.
    * - R15
      - The well-bias reference was PTAT: ibias 13.4, 22.0 and 35.7 nA at ss_cold, tt and ff_hot, so ΔVB at code 15 was 0.23, 0.33 and 0.46 V.
      - fails rows
      - circuits/bias.spice sets ibias from the threshold difference of a standard and a low-threshold nfet across five well resistors in series, so ΔVB at code 15 depends on a resistor ratio. Every mirror uses one unit device.
-     - welldac bench driven by the real bias block: ΔVB at code 15 of 280, 289 and 296 mV at tt (1.6 V, 1.8 V and 1.95 V rail), 283 to 300 mV at ss_cold and 275 to 290 mV at ff_hot (schematic).
+     - welldac bench driven by the real bias block (welldac_dvb15): 311 mV at tt, 254 mV at ss_cold and 350 mV at ff_hot with the present DAC, whose low-threshold source units lose current with their drain voltage (missed). The first DAC gave 280 to 300 mV over corners and rails but took 20 to 35 µs to bias up.
    * - R16
      - The DAC's drain switches kick the wells: at tt with the real bias, a step from 7 to 8 leaves +72% of the step at 95 ns and 8 to 7 shows a quarter of its fall.
      - fails rows
      - Code steps without an uncontrolled kick, residue below 15% of the step at the decision.
-     - welldac bench residue of every code step, both directions, at ss_cold and ff_hot.
+     - welldac bench residue of every code step, both directions (welldac_residue): 26, 30 and 24% at tt, ss_cold and ff_hot (missed; no feed-forward charge yet).
    * - R17
      - The comparator's input pair has about 134 fF of gate a side against 206 fF holds, so each strobe drops both holds by about 0.19 V, and 1% mismatch makes that 1.9 mV.
      - fails rows
      - A clocked preamp between holds of at most 0.2 pF and the latch, with input devices that work at 0.5 V common mode.
-     - comparator and hold benches at every corner (comparator_decisions, hold_matching).
+     - comparator and hold benches at every corner: 4 wrong decisions at ss_cold and 1.07 mV held difference at ff_hot (missed). The preamp is not built.
    * - R18
      - On the drain side of each diode the junction to the p-well sees about 0.50 V DC at code 15, -8 dBm, and about 0.70 V at the RF peak.
      - risk
      - ΔVB and junction currents under RF at every code and corner; the code range or the coupling changes where a junction passes 10% of its well current.
-     - rectifier_rf prints ΔVB, junction current and peak forward bias of every well.
+     - rectifier_rf at code 15, -8 dBm, every corner prints ΔVB, junction current and peak forward bias of every well. Codes 0 and 8 are not run.
    * - R19
      - At zero rail each p-well is clamped about one junction above the rail through its deep n-well junction and the DAC switch drains while Vout rises.
      - risk
      - Ties to the higher of rail and Vout, or the kit's parasitic PNP in the netlist where the path exists.
-     - powerup from zero charge printing each p-well in the first 200 ns.
+     - powerup from zero charge printing each p-well in the first 200 ns; not built.
    * - R20
      - The staircase windows ended 135 ns after each code's clock edge, so 10 to 13 ns of each window belonged to the next code.
      - fails rows
      - Each window ends a few ns before the code change, found from the code bits.
-     - staircase bench.
+     - staircase bench, whose windows now end 3 ns before the load found from bit 0. No staircase has run to its end yet, since the rail never reaches the power-on release at -10 dBm.
    * - R21
      - CI took 71 minutes on 8 cores with no whole-macro figure; a later machine may have 2 cores.
      - blocks
      - Whole-circuit runs stop when the POR has not released by 1.5 µs, and otherwise a fixed time after done; rectifier_rf starts the bias and DAC from their own operating point and runs 1 µs.
-     - cpu_s printed by every RF bench; the CPU table and the CI wall time in the README.
+     - cpu_s printed by every RF bench; the CPU table in the README. Every bench at every row's corners took 261 CPU minutes and 38 minutes of wall time on 8 cores.
    * - R22
      - Twelve flip-flops at 10 MHz and the clock gate draw about 3.3 µA, so the calibrating load is about 5.3 µA, not 4.5 µA.
      - blocks
      - Calibrating budget 5.5 µA, start-up rectifier sized for 5.5 µA at 1.65 V.
-     - fsm_gates prints the climbing current of the kit-cell logic; powerup prints the rail minimum.
+     - fsm_gates prints the climbing current of the kit-cell logic: 5.42 µA at tt, 4.70 at ss_cold and 6.79 at ff_hot with 10 flip-flops clocked a cycle (fsm_gates_climb_current, missed). powerup has no rail minimum yet, since the rail never releases at -10 dBm.
    * - R23
      - Forcing kept the clock gate open, so the synchronisers clocked about ten flip-flops and the forced code 15 drew about 5.7 µA.
      - fails rows
      - force wakes the clock gate, which closes again a few cycles after force and code_in last changed.
-     - rail_current reads code 15 after the gate has closed; logic bench case with force held.
+     - tests/fsm/force_tb.sv: synchronisers idle while climbing, force held after freeze, release just before and just after an edge (all pass). rail_current read 2.41 µA at code 15 after the gate had closed, but withholds idd_ua because the well bias read only 0.12 V there.
    * - R24
      - At ss_cold a 55 ns well pole and a 25 ns output pole leave 31% of a step at 95 ns, 37% with a tracking hold on Vout.
      - fails rows
      - A feed-forward charge into each p-well per code step and a clocked preamp with small holds.
-     - welldac residue both ways at ss_cold; staircase and cal_accuracy at ss_cold.
+     - welldac residue both ways at ss_cold (30%, missed); the feed-forward charge and the preamp are not built.
    * - R25
      - After freeze at -5 dBm the rail sits at the clamp, so a start-up rectifier left on RF sends about 80 µW into the clamp.
      - fails rows
      - done disconnects the strong section; the keep-alive section carries the frozen load.
-     - startup bench printing the clamp current at -5 dBm after done; efficiency_5dbm.
+     - startup bench at 0 dBm: 51 to 66 µA into the clamp after done, since done does not cut anything off yet; efficiency_5dbm 7.0 to 9.1% (missed).
    * - R26
      - The locked rows at three corners come to about 103 CPU minutes on the schematic, plus about 39 for the kit-cell logic in powerup and 13 for rectifier_rf.
      - risk
@@ -181,4 +181,4 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - Settled Vout and the mean of diode 6's p-well moved by up to 65 mV and 0.17 V with the step and reltol, so the well's state was either bistable or the simulation ill-posed.
      - blocks
      - The settled state of every p-well must be unique, reached from zero charge and the same within 5 mV across solver settings.
-     - rectifier_rf at three step and tolerance settings and from both well states; not run yet.
+     - rectifier_rf at three step and tolerance settings and from both well states; not run.
