@@ -67,14 +67,14 @@ Run: signoff run signoff/harvester.toml from .ci/run on a fresh clone, 2026-12-2
 
 ## Run times
 
-CPU seconds of each run of the last pass over every bench (schematic, one thread a run). Each RF bench prints its own figure as cpu_s.
+CPU seconds of each run in a pass over every bench at every row's corners with `signoff sim` (2026-12-23, 06:10 to 06:48, schematic, one thread a run). Each RF bench prints its own figure as cpu_s.
 
 | bench | tt | ss_cold | ff_hot | note |
 |---|---|---|---|---|
 | harvest, -8 dBm, 2.45 GHz | 640 | 509 | 625 | ss_cold stops at 2.5 µs without a release |
 | harvest, -8 dBm, 2.40 and 2.48 GHz | 634, 614 | 508, 545 | 648, 619 | |
 | harvest, -5 dBm, 20 kΩ | 616 | 602 | 592 | |
-| powerup, -10 dBm | over 900 | over 900 | over 900 | reached the 15 minute limit before the release check at 1.5 µs |
+| powerup, -10 dBm | - | - | - | each run reached the bench's 15 minute limit before the release check at 1.5 µs, so none printed cpu_s |
 | staircase, -10 dBm | 297 | 272 | 300 | stops at 1.5 µs without a release; eight mismatch samples at tt about 300 each |
 | startup, -10 and 0 dBm | 187, 276 | 185, 260 | 178, 238 | |
 | rectifier_rf, code 15, -8 dBm | 116 | 110 | 119 | |
@@ -90,7 +90,7 @@ These settings apply to every bench and are part of what the figures mean.
 | setting | where | reason |
 |---|---|---|
 | Copies of the kit's pw2dn and ps2dn junction subcircuits with rs = 0 and fcs = 0.9, otherwise unchanged | circuits/rectifier.spice | The kit's 900e-12 series resistance gives each junction an internal node that the solver cannot resolve; the whole macro stalled on the p-wells and took ten times longer. With the default fcs of 0.5, ngspice stops with "timestep too small" once a junction reaches half of php (0.267 V), with the kit's own model as well. tests/unit/junction_copy.sh holds junction current at every bias and capacitance below 0.25 V to the kit's subcircuits at tt, ss and ff. |
-| KLU, trapezoidal integration, 20 ps maximum step | signoff/harvester.toml, every RF deck | A 400 ns whole-macro run at tt, -8 dBm, took 73 CPU s with these settings. |
+| KLU, trapezoidal integration, 20 ps maximum step | signoff/harvester.toml, every RF deck | A 400 ns run of the first-cut whole macro at tt, -8 dBm, took 73 CPU s with these settings; the review of the first cut measured 571 CPU s for 300 ns with the kit's junctions. |
 | Runs from zero charge use `uic` | harvest, powerup, staircase | The rectifier's operating point without RF is false (chain nodes at 0.2 to 0.3 V). |
 | rectifier_rf holds the chain nodes at zero with `.ic` and lets bias and DAC take their operating point | benches/rectifier_rf.sp | It measures the wells under RF, not the start-up of the bias. |
 | Equal units in parallel are one kit instance with `m=N mult=N`, never `nf` | circuits/welldac.spice, circuits/rectifier.spice | The kit bins a multi-finger device by its total width, and its w=4 nf=4 pfet bin is invalid. `mult` scales the mismatch of the group as for N units, in one draw. |
