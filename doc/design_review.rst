@@ -100,8 +100,8 @@ The first cut was read as netlists, benches and logic, and measured in short run
    * - R12
      - The kit's p-well to deep n-well and substrate to deep n-well junction models carry a series resistance of 900e-12, which gives each of the twelve junctions an internal node. The whole macro took about 13 Newton iterations a point and 1.9 CPU s a simulated ns, and stopped with "timestep too small" on a p-well at ss_cold, ff_hot and -5 dBm.
      - blocks
-     - circuits/rectifier.spice holds copies of the two junction subcircuits with rs = 0 and nothing else changed, the simulations use KLU and a 20 ps maximum step, and whole-macro runs start from zero charge with uic. The kit's own terminal current is not resolved by the solver below about 0.7 V forward (it reads exactly zero), so the copies are compared with the kit on each device's internal junction current and capacitance.
-     - tests/unit/junction_copy.sh at tt, ss and ff: junction current, capacitance and the copy's terminal current within 0.5%. A 400 ns whole-macro run at tt, -8 dBm, took 73 CPU s (0.18 CPU s a simulated ns) with no stop.
+     - circuits/rectifier.spice holds copies of the two junction subcircuits with rs = 0 and fcs = 0.9 and nothing else changed, the simulations use KLU and a 20 ps maximum step, and whole-macro runs start from zero charge with uic. The kit's own terminal current is not resolved by the solver below about 0.7 V forward (it reads exactly zero), so the copies are compared with the kit on each device's internal junction current and capacitance.
+     - tests/unit/junction_copy.sh at tt, ss and ff: junction current at every bias, capacitance below 0.25 V and the copy's terminal current within 0.5% of the kit (passes). The copies also set fcs = 0.9, because ngspice stops at half of php with the kit's model as well (the note on the junction stall). A 400 ns run of the first-cut whole macro at tt, -8 dBm, took 73 CPU s (0.18 CPU s a simulated ns) with no stop; a whole harvest run of the present macro takes about 10 CPU minutes.
    * - R13
      - At -10 dBm, tt, with both rectifiers on the pad, 61 to 65% of the available power is lost in the inductor and the start-up rectifier gives 1.4 µA into a held 1.8 V rail against a calibrating load of 6 µA.
      - blocks
