@@ -10,4 +10,4 @@ Not settled. The stop is on a p-well, whose only non-linear elements are the dio
 
 ## Fix
 
-Open. The next runs are the rectifier alone at ss_cold and ff_hot with and without the p-well junction model, and a count of Newton iterations per block, to find what sets the time step.
+The kit's p-well to deep n-well and substrate to deep n-well junctions are replaced in circuits/rectifier.spice by copies with rs = 0, which removes the internal node behind each junction, and with fcs = 0.9, which moves ngspice's forward extension of the sidewall capacitance away from half of php, where the transient stopped with the kit's model too (the note on the junction stall). With KLU, uic and a 20 ps maximum step, every harvest run of the last CI run (tt, ss_cold and ff_hot, -8 and -5 dBm, three frequencies) ran to its end without a stop, at about 10 CPU minutes a run.
