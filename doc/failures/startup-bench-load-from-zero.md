@@ -11,3 +11,5 @@ The gate bias of every diode comes from the stage steps of the chain, so at a lo
 ## Fix
 
 The bench sink draws the calibrating current only while por_n is high, and the frozen current after done. Below the release the rail carries only the clamp and the POR themselves.
+
+The gate-biased start-up rectifier described here was not kept: it gave less rail current than the first-cut chain and left the main rectifier less power (the note on the -8 dBm function), so circuits/startup.spice holds the first-cut chain again.

@@ -11,3 +11,5 @@ Diodes 2, 4, 6 and 8 have their anodes, and so their p-wells, on the odd nodes, 
 ## Fix
 
 Minimum p-wells of 3.5 x 2 µm (7 µm², 11 µm), gate capacitors of 0.1 pF and coupling capacitors of 0.29 pF, with the series inductance retuned to 20 nH, gave 3.5 µA into 1.65 V at -10 dBm, tt. Those p-wells on the odd nodes then stalled the solver (see the note on p-wells on swinging anodes), so diodes 2, 4, 6 and 8 were moved to the substrate, which removes their p-well load from the pad altogether. Both rectifiers together now present about 94 fF and 8.7 kohm at the pad at -10 dBm, tt. The calibrating current of 5.5 µA is still not reached.
+
+The gate-biased start-up rectifier described here was not kept: it gave less rail current than the first-cut chain and left the main rectifier less power (the note on the -8 dBm function), so circuits/startup.spice holds the first-cut chain again.

@@ -11,3 +11,5 @@ The extra diodes add their junctions, tap resistors and gate capacitors to node3
 ## Fix
 
 Only diode 3 has a strong companion. The chain gave 3.5 µA into 1.65 V with done low and 3.3 µA into 1.6 V with done high at -10 dBm, tt, held rail. At -10 dBm nearly all of the start-up rectifier's current comes from the keep-alive chain, so the split saves power mainly at higher input power.
+
+The gate-biased start-up rectifier described here was not kept: it gave less rail current than the first-cut chain and left the main rectifier less power (the note on the -8 dBm function), so circuits/startup.spice holds the first-cut chain again.

@@ -21,3 +21,5 @@ So diodes 1, 3, 5 and 7 end up with about 0.55 V of gate bias and conduct backwa
 ## Fix
 
 Not built yet. The gate bias must be a fixed fraction of a stage step, for example from a divider between the anode's and the cathode's dc levels on the dc-anode diodes and between two even nodes on the rf-anode diodes, and every sizing choice must be checked on runs of 2 µs or more. Until then the figures in the start-up notes that come from 400 ns held-rail runs overstate the settled current.
+
+The gate-biased start-up rectifier described here was not kept: it gave less rail current than the first-cut chain and left the main rectifier less power (the note on the -8 dBm function), so circuits/startup.spice holds the first-cut chain again.

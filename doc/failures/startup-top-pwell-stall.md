@@ -11,3 +11,5 @@ Diodes 2, 4, 6 and 8 have their anodes on the odd nodes, which swing by about 0.
 ## Fix
 
 Diodes 2, 4, 6 and 8 keep their bodies at vss in the substrate and need no deep n-well. Only diodes 3, 5 and 7, whose anodes are dc nodes below the rail, have p-wells in the deep n-well. Body effect raises the threshold of diode 8 by about 0.12 V at a 1.65 V source (tt), and the chain gives less current than with every body at its anode (about 2.3 against 3.3 µA into a held 1.65 V rail in the probes), but the runs from zero charge complete at every input power tried.
+
+The gate-biased start-up rectifier described here was not kept: it gave less rail current than the first-cut chain and left the main rectifier less power (the note on the -8 dBm function), so circuits/startup.spice holds the first-cut chain again.
