@@ -10,4 +10,4 @@ At zero charge the rail, which ties the main rectifier's deep n-wells through 1 
 
 ## Fix
 
-The stop is a property of ngspice's sidewall capacitance beyond half of php, with the kit's model as well as with the copy (the note on the junction stall). The rectifier's junction copies now set fcs = 0.9, and the startup and harvest benches run from zero charge at -10, -8, -5 and 0 dBm at every corner without a stop. The bench's p-well choices for the start-up rectifier described above belong to the gate-biased chain that was not kept.
+The stop is a property of ngspice's sidewall capacitance beyond half of php, with the kit's model as well as with the copy (the note on the junction stall). The rectifier's junction copies now set fcs = 0.9, and in the last CI run the startup bench (-10 and 0 dBm) and the harvest bench (-8 and -5 dBm) ran from zero charge at every corner without a stop. The bench's p-well choices for the start-up rectifier described above belong to the gate-biased chain that was not kept.
