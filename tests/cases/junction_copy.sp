@@ -1,4 +1,4 @@
-rectifier junction copies against the kit's subcircuits
+junction copies against the kit's subcircuits
 
 vkw kw 0 0
 vcw cw 0 0
