@@ -25,32 +25,43 @@ module cal_fsm (
 
   phase_t     phase;
   logic       gclk;
-  logic       reset_clock;
   logic       sync_clock;
   logic       enable;
   logic       sync_enable;
   logic       force_busy;
   logic       code_busy;
   logic       load_pending;
-  logic [3:0] code_masked;
   logic       rst_n;
   logic [1:0] reset_sync;
   logic [1:0] force_sync;
+  logic       forced;
   logic [3:0] code_meta;
   logic [3:0] code_sync;
   logic       reference_on_b;
   logic       missed;
   logic       climbed;
   logic       hit;
-  logic       track_ref;
-  logic [3:0] code_out;
-  logic       strobe_out;
-  logic [3:0] code_reg;
-  logic       done_reg;
-  logic       tilt_level;
-  logic       switch_a;
-  logic       switch_b;
   logic       valid_clock;
+  logic       step_clock;
+  logic       steady;
+  logic       listen;
+  logic [3:0] code_reg;
+  logic [2:0] code_low;
+  logic       code_high;
+  logic       done_reg;
+  logic [3:0] code_quiet;
+  logic       reference_quiet;
+  logic       hit_quiet;
+  logic [3:0] code_step;
+  logic [2:0] code_next;
+  logic       reference_next;
+  logic       missed_next;
+  phase_t     phase_next;
+  logic       done_next;
+  logic       down;
+  logic       track_ref;
+  logic       hold_a_n;
+  logic       hold_b_n;
 
   // clock gates
   // The raw force and code_in reach the enables without a flop, because
@@ -60,19 +71,10 @@ module cal_fsm (
   assign force_busy   = (\force ^ force_sync[0]) | (force_sync[0] ^ force_sync[1]);
   assign code_busy    = (\force | force_sync[0] | force_sync[1])
                       & ((code_in != code_meta) | (code_meta != code_sync));
-  assign sync_enable  = force_busy | code_busy;
-  assign load_pending = force_sync[1] ? (phase != LOAD) | (code_masked != code_sync)
+  assign sync_enable  = ~rst_n | force_busy | code_busy;
+  assign load_pending = force_sync[1] ? (phase != LOAD) | (code_quiet != code_sync)
                                       : ~done_reg | (phase == LOAD);
-  assign enable       = ~rst_n | sync_enable | load_pending;
-
-  // The code compare sees the code register through kit gates that hold it
-  // at zero unless forced. Synthesis can't merge them away, so the compare
-  // stays still through a climb instead of toggling with every step.
-  sky130_fd_sc_hd__and2_1 code_mask[3:0] (
-      .A(code_reg),
-      .B({4{force_sync[1]}}),
-      .X(code_masked)
-  );
+  assign enable       = sync_enable | load_pending;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
@@ -80,12 +82,9 @@ module cal_fsm (
       .GCLK(gclk)
   );
 
-  sky130_fd_sc_hd__dlclkp_1 reset_gate (
-      .CLK (gclk),
-      .GATE(~rst_n),
-      .GCLK(reset_clock)
-  );
-
+  // The reset synchroniser shares the gate of the force and code_in
+  // synchronisers. Each is held reset while the other runs, or clocked with
+  // its own value, so neither is disturbed and one closed gate is saved.
   sky130_fd_sc_hd__dlclkp_1 sync_gate (
       .CLK (gclk),
       .GATE(sync_enable),
@@ -98,15 +97,16 @@ module cal_fsm (
   // release on valid, which can follow the rising edge within a nanosecond,
   // so a second stage on the rising edge raced it and loaded a forced code
   // only in part. Half a cycle at 10 MHz is ample to settle the first stage.
-  always_ff @(posedge reset_clock or negedge por_n)
+  always_ff @(posedge sync_clock or negedge por_n)
     if (!por_n) reset_sync[0] <= 1'b0;
     else reset_sync[0] <= 1'b1;
 
-  always_ff @(negedge reset_clock or negedge por_n)
+  always_ff @(negedge sync_clock or negedge por_n)
     if (!por_n) reset_sync[1] <= 1'b0;
     else reset_sync[1] <= reset_sync[0];
 
-  assign rst_n = reset_sync[1];
+  assign rst_n  = reset_sync[1];
+  assign forced = force_sync[1];
 
   always_ff @(posedge sync_clock or negedge rst_n)
     if (!rst_n) begin
@@ -129,14 +129,14 @@ module cal_fsm (
   // decision
   // tilt sets the comparator threshold to +T or -T so that rose == tilt
   // always means a clear rise going up and a clear fall going down.
-  assign tilt_level = reference_on_b ^ (phase == DOWN);
-  assign hit        = rose == tilt_level;
+  assign down = phase == DOWN;
+  assign hit  = rose == tilt;
 
   // valid buffer
   // valid comes from the comparator with an unknown edge rate and clocks the
   // state flip-flops. A slow falling edge lets them race through while rose
   // moves, so a kit clock buffer sharpens it first.
-  sky130_fd_sc_hd__clkbuf_2 valid_buffer (
+  sky130_fd_sc_hd__clkbuf_1 valid_buffer (
       .A(valid),
       .X(valid_clock)
   );
@@ -150,83 +150,173 @@ module cal_fsm (
   // (new < ref - T). The code freezes at the reference, or at 0.
   // valid clocks the state, so the code loads right after each decision and
   // the wells get nearly the whole cycle to settle.
-  always_ff @(posedge valid_clock or negedge rst_n)
-    if (!rst_n) begin
-      phase          <= REFERENCE;
-      code_reg       <= 4'd8;
-      reference_on_b <= 1'b0;
-      missed         <= 1'b0;
-      climbed        <= 1'b0;
-      done_reg       <= 1'b0;
-    end else if (force_sync[1]) begin
-      phase    <= LOAD;
-      code_reg <= code_sync;
+  //
+  // Most cycles are steady steps up (no miss pending, below 15), in which the
+  // code counts up whatever the decision. Only code[2:0], reference_on_b and
+  // missed can change in such a cycle, so phase, code[3] and done sit behind
+  // a gate that opens on every other cycle. The full next state reads the
+  // code, reference_on_b and hit through kit gates that hold them at zero in
+  // steady steps, so the decision and the count do not ripple through it.
+  assign steady = (phase == UP) & ~missed & code_reg[3] & (code_reg[2:0] != 3'd7)
+                & ~done_reg & ~forced;
+  assign listen = ~steady;
+
+  // Going up, the reference has not moved from 8 only at code 9 before any
+  // decision and at code 10 after a miss at 9, so climbed needs no flip-flop.
+  assign climbed = ~(code_quiet == 4'd9 & ~missed) & ~(code_quiet == 4'd10 & missed);
+
+  sky130_fd_sc_hd__and2_0 code_hold[3:0] (
+      .A(code_reg),
+      .B({4{listen}}),
+      .X(code_quiet)
+  );
+
+  sky130_fd_sc_hd__and2_0 reference_hold (
+      .A(reference_on_b),
+      .B(listen),
+      .X(reference_quiet)
+  );
+
+  sky130_fd_sc_hd__and2_0 hit_hold (
+      .A(hit),
+      .B(listen),
+      .X(hit_quiet)
+  );
+
+  // The gate latch is open while valid is low, when the state is long
+  // settled, so listen needs no timing of its own.
+  sky130_fd_sc_hd__dlclkp_1 step_gate (
+      .CLK (valid_clock),
+      .GATE(listen),
+      .GCLK(step_clock)
+  );
+
+  // next state outside steady steps
+  always_comb begin
+    phase_next     = phase;
+    code_step      = code_quiet;
+    reference_next = reference_quiet;
+    missed_next    = missed;
+    done_next      = done_reg;
+    if (forced) begin
+      phase_next = LOAD;
+      code_step  = code_sync;
     end else if (phase == LOAD) begin
-      phase          <= REFERENCE;
-      code_reg       <= 4'd8;
-      reference_on_b <= 1'b0;
-      done_reg       <= 1'b0;
+      phase_next     = REFERENCE;
+      code_step      = 4'd8;
+      reference_next = 1'b0;
+      done_next      = 1'b0;
     end else if (!done_reg) begin
       case (phase)
         REFERENCE: begin
-          phase    <= UP;
-          code_reg <= 4'd9;
-          missed   <= 1'b0;
-          climbed  <= 1'b0;
+          phase_next  = UP;
+          code_step   = 4'd9;
+          missed_next = 1'b0;
         end
 
         UP:
-        if (hit) begin
-          reference_on_b <= ~reference_on_b;
-          climbed        <= 1'b1;
-          missed         <= 1'b0;
-          if (code_reg == 4'd15) done_reg <= 1'b1;
-          else code_reg <= code_reg + 4'd1;
-        end else if (missed || code_reg == 4'd15) begin
+        if (hit_quiet) begin
+          reference_next = ~reference_quiet;
+          missed_next    = 1'b0;
+          if (code_quiet == 4'd15) done_next = 1'b1;
+          else code_step = code_quiet + 4'd1;
+        end else if (missed || code_quiet == 4'd15) begin
           if (climbed) begin
-            code_reg <= code_reg - 4'd1 - {3'd0, missed};
-            done_reg <= 1'b1;
+            code_step = code_quiet - 4'd1 - {3'd0, missed};
+            done_next = 1'b1;
           end else begin
-            phase    <= DOWN;
-            code_reg <= 4'd7;
+            phase_next = DOWN;
+            code_step  = 4'd7;
           end
         end else begin
-          missed   <= 1'b1;
-          code_reg <= code_reg + 4'd1;
+          missed_next = 1'b1;
+          code_step   = code_quiet + 4'd1;
         end
 
         default:
-        if (hit) begin
-          code_reg <= code_reg + 4'd1;
-          done_reg <= 1'b1;
+        if (hit_quiet) begin
+          code_step = code_quiet + 4'd1;
+          done_next = 1'b1;
         end else begin
-          reference_on_b <= ~reference_on_b;
-          if (code_reg == 4'd0) done_reg <= 1'b1;
-          else code_reg <= code_reg - 4'd1;
+          reference_next = ~reference_quiet;
+          if (code_quiet == 4'd0) done_next = 1'b1;
+          else code_step = code_quiet - 4'd1;
         end
       endcase
     end
+  end
+
+  // In a steady step the reference becomes the capacitor that did not win
+  // the decision, which is ~rose, and a miss is pending exactly when the
+  // decision failed.
+  assign code_next = steady ? code_reg[2:0] + 3'd1 : code_step[2:0];
+
+  always_ff @(posedge valid_clock or negedge rst_n)
+    if (!rst_n) begin
+      code_low       <= 3'd0;
+      reference_on_b <= 1'b0;
+      missed         <= 1'b0;
+    end else begin
+      code_low       <= code_next;
+      reference_on_b <= steady ? ~rose : reference_next;
+      missed         <= steady ? ~hit : missed_next;
+    end
+
+  always_ff @(posedge step_clock or negedge rst_n)
+    if (!rst_n) begin
+      phase     <= REFERENCE;
+      code_high <= 1'b1;
+      done_reg  <= 1'b0;
+    end else begin
+      phase     <= phase_next;
+      code_high <= code_step[3];
+      done_reg  <= done_next;
+    end
+
+  assign code_reg = {code_high, code_low};
 
   // hold switches
   // The raw clock ends tracking at its rising edge, ahead of the strobe that
   // comes through the clock gate. Tracking resumes only when the clock falls,
   // which avoids a race with the state that valid has just loaded.
   assign track_ref = (phase == LOAD) || (phase == REFERENCE);
-  assign switch_a  = rst_n & ~done_reg & ~clk & (track_ref ? ~reference_on_b : reference_on_b);
-  assign switch_b  = rst_n & ~done_reg & ~clk & (track_ref ? reference_on_b : ~reference_on_b);
+  assign hold_a_n  = ~(rst_n & ~done_reg & (track_ref ? ~reference_on_b : reference_on_b));
+  assign hold_b_n  = ~(rst_n & ~done_reg & (track_ref ? reference_on_b : ~reference_on_b));
 
-  // held off in reset
+  // output drivers
   // Until the release the rail carries only clamp, POR and bias, so the DAC sees code 0 and the
   // comparator and holds stay idle. The code steps to 8 with the first synchroniser stage, a
   // cycle and a half before the reference sample, so the wells have settled by then. rst_n
   // rises while gclk is low, so the gated strobe starts with a whole pulse.
-  assign code_out   = reset_sync[0] ? code_reg : 4'd0;
-  assign strobe_out = gclk & rst_n;
+  // The code bits and tilt each drive one inverter, the strobe about ten
+  // comparator gates and each sample line one hold switch with its dummy.
+  sky130_fd_sc_hd__and2_0 code_driver[3:0] (
+      .A(code_reg),
+      .B({4{reset_sync[0]}}),
+      .X(code)
+  );
 
-  // output drivers for the analog loads
-  sky130_fd_sc_hd__buf_2 driver[8:0] (
-      .A({done_reg, tilt_level, switch_b, switch_a, strobe_out, code_out}),
-      .X({done, tilt, sample_b, sample_a, strobe, code})
+  sky130_fd_sc_hd__and2_1 strobe_driver (
+      .A(gclk),
+      .B(rst_n),
+      .X(strobe)
+  );
+
+  sky130_fd_sc_hd__nor2_1 sample_driver[1:0] (
+      .A({2{clk}}),
+      .B({hold_b_n, hold_a_n}),
+      .Y({sample_b, sample_a})
+  );
+
+  sky130_fd_sc_hd__xor2_1 tilt_driver (
+      .A(reference_on_b),
+      .B(down),
+      .X(tilt)
+  );
+
+  sky130_fd_sc_hd__buf_2 done_driver (
+      .A(done_reg),
+      .X(done)
   );
 
 endmodule

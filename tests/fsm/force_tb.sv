@@ -20,7 +20,6 @@ module force_tb;
   integer     failures = 0;
   integer     case_failures;
   integer     strobes = 0;
-  integer     reset_clocks = 0;
   integer     sync_clocks = 0;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -53,7 +52,6 @@ module force_tb;
 
   // clock edges inside the logic
   always @(posedge strobe) strobes++;
-  always @(posedge dut.reset_clock) reset_clocks++;
   always @(posedge dut.sync_clock) sync_clocks++;
 
   task automatic fail(input string message);
@@ -124,11 +122,9 @@ module force_tb;
     // the reset and code_in synchronisers stay unclocked through the climb
     start_case();
     repeat (3) @(posedge clk);
-    reset_clocks = 0;
     sync_clocks  = 0;
     wait_freeze("synchronisers idle while climbing", 14);
-    if (reset_clocks != 0) fail($sformatf("reset synchroniser clocked %0d times", reset_clocks));
-    if (sync_clocks != 0) fail($sformatf("force synchroniser clocked %0d times", sync_clocks));
+    if (sync_clocks != 0) fail($sformatf("synchronisers clocked %0d times", sync_clocks));
     expect_quiet("synchronisers idle while climbing", 5);
     verdict("synchronisers idle while climbing");
 
