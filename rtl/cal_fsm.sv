@@ -38,6 +38,9 @@ module cal_fsm (
   logic [3:0] code_meta;
   logic [3:0] code_sync;
   logic       reference_on_b;
+  logic       tilt_state;
+  logic       tilt_quiet;
+  logic       tilt_next;
   logic       missed;
   logic       climbed;
   logic       hit;
@@ -129,8 +132,12 @@ module cal_fsm (
   // decision
   // tilt sets the comparator threshold to +T or -T so that rose == tilt
   // always means a clear rise going up and a clear fall going down.
-  assign down = phase == DOWN;
-  assign hit  = rose == tilt;
+  // The flip-flop holds tilt itself and drives the comparator directly, so
+  // the reference is decoded from it.
+  assign down           = phase == DOWN;
+  assign reference_on_b = tilt_state ^ down;
+  assign hit            = rose == tilt_state;
+  assign tilt           = tilt_state;
 
   // valid buffer
   // valid comes from the comparator with an unknown edge rate and clocks the
@@ -152,11 +159,11 @@ module cal_fsm (
   // the wells get nearly the whole cycle to settle.
   //
   // Most cycles are steady steps up (no miss pending, below 15), in which the
-  // code counts up whatever the decision. Only code[2:0], reference_on_b and
-  // missed can change in such a cycle, so phase, code[3] and done sit behind
-  // a gate that opens on every other cycle. The full next state reads the
-  // code, reference_on_b and hit through kit gates that hold them at zero in
-  // steady steps, so the decision and the count do not ripple through it.
+  // code counts up whatever the decision. Only code[2:0], tilt and missed can
+  // change in such a step, so phase, code[3] and done sit behind a gate that
+  // is shut in steady steps. The full next state reads the code, tilt and hit
+  // through kit gates that hold them at zero in steady steps, so the decision
+  // and the count do not ripple through it.
   assign steady = (phase == UP) & ~missed & code_reg[3] & (code_reg[2:0] != 3'd7)
                 & ~done_reg & ~forced;
   assign listen = ~steady;
@@ -171,11 +178,13 @@ module cal_fsm (
       .X(code_quiet)
   );
 
-  sky130_fd_sc_hd__and2_0 reference_hold (
-      .A(reference_on_b),
+  sky130_fd_sc_hd__and2_0 tilt_hold (
+      .A(tilt_state),
       .B(listen),
-      .X(reference_quiet)
+      .X(tilt_quiet)
   );
+
+  assign reference_quiet = tilt_quiet ^ down;
 
   sky130_fd_sc_hd__and2_0 hit_hold (
       .A(hit),
@@ -246,20 +255,21 @@ module cal_fsm (
     end
   end
 
-  // In a steady step the reference becomes the capacitor that did not win
-  // the decision, which is ~rose, and a miss is pending exactly when the
-  // decision failed.
+  // In a steady step reference_on_b, and tilt with it, becomes ~rose
+  // whatever the decision, and a miss is pending exactly when the decision
+  // failed.
   assign code_next = steady ? code_reg[2:0] + 3'd1 : code_step[2:0];
+  assign tilt_next = steady ? ~rose : reference_next ^ (phase_next == DOWN);
 
   always_ff @(posedge valid_clock or negedge rst_n)
     if (!rst_n) begin
-      code_low       <= 3'd0;
-      reference_on_b <= 1'b0;
-      missed         <= 1'b0;
+      code_low   <= 3'd0;
+      tilt_state <= 1'b0;
+      missed     <= 1'b0;
     end else begin
-      code_low       <= code_next;
-      reference_on_b <= steady ? ~rose : reference_next;
-      missed         <= steady ? ~hit : missed_next;
+      code_low   <= code_next;
+      tilt_state <= tilt_next;
+      missed     <= steady ? ~hit : missed_next;
     end
 
   always_ff @(posedge step_clock or negedge rst_n)
@@ -288,8 +298,9 @@ module cal_fsm (
   // comparator and holds stay idle. The code steps to 8 with the first synchroniser stage, a
   // cycle and a half before the reference sample, so the wells have settled by then. rst_n
   // rises while gclk is low, so the gated strobe starts with a whole pulse.
-  // The code bits and tilt each drive one inverter, the strobe about ten
-  // comparator gates and each sample line one hold switch with its dummy.
+  // The code bits each drive one inverter, the strobe about ten comparator
+  // gates and each sample line one hold switch with its dummy. tilt drives
+  // four comparator gates straight from its flip-flop.
   sky130_fd_sc_hd__and2_0 code_driver[3:0] (
       .A(code_reg),
       .B({4{reset_sync[0]}}),
@@ -306,12 +317,6 @@ module cal_fsm (
       .A({2{clk}}),
       .B({hold_b_n, hold_a_n}),
       .Y({sample_b, sample_a})
-  );
-
-  sky130_fd_sc_hd__xor2_1 tilt_driver (
-      .A(reference_on_b),
-      .B(down),
-      .X(tilt)
   );
 
   sky130_fd_sc_hd__buf_2 done_driver (

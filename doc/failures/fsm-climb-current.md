@@ -2,29 +2,43 @@
 
 ## What failed
 
-With the synchronisers gated, the kit-cell netlist of the logic still draws 5.42 µA from the rail while climbing (fsm_gates at tt, comparator stand-in on its own supply, five whole clock periods) against the 3.3 µA that the architecture gives the logic and its clock input. Ten flip-flops are clocked each cycle.
+With the synchronisers gated, the kit-cell netlist of the logic still drew 5.64 µA from the rail while climbing (fsm_gates at tt, comparator stand-in on its own supply, five whole clock periods) against the 3.3 µA that the architecture gives the logic and its clock input. Ten flip-flops were clocked on every valid edge, and the figure was 4.70 µA at ss_cold and 6.79 µA at ff_hot.
 
 ## Cause
 
-The budget counts only clock power from the Liberty tables, about 0.23 µA a flip-flop and 0.22 µA for the clock gate. A probe of the same netlist with each group of cells on its own supply gave, at tt:
+The budget counts only clock power from the Liberty tables. A probe of the same netlist with every cell on its own supply, averaged over the bench's window, gave at tt:
 
 | cells | current |
 |---|---|
-| 10 clocked and 12 idle flip-flops, with their output loads | 2.00 µA |
-| combinational logic (119 cells) | 2.27 µA |
-| output drivers (buf_2) | 0.66 µA |
-| valid clock buffer | 0.36 µA |
-| three clock gates | 0.41 µA |
+| 22 flip-flops, 10 of them clocked | 1.86 µA |
+| next-state logic (120 cells) | 2.18 µA |
+| output drivers (buf_2) and the gates ahead of them | 0.86 µA |
+| valid clock buffer (clkbuf_2) | 0.35 µA |
+| three clock gates | 0.40 µA |
 
-The groups add up to 5.7 µA, a little above the bench figure. The combinational logic is the largest part. hit changes twice in every cycle, once when tilt follows the new state after valid and once at the next decision, and each change runs through the next-state logic of every state bit. The first cut's 8.6 µA fits the same split, with twelve more flip-flops clocked.
+A clocked flip-flop whose output holds draws about 0.1 µA, and one whose output changes every cycle draws 0.3 to 0.37 µA with its fanout. The next-state logic was the largest part. hit changes twice in every cycle, once when tilt follows the new state after valid and once at the next decision, and each change ran through the next-state logic of every state bit. The cells that form hit drew about 0.9 µA alone. The code count also ran through the decrement, load and compare logic that only the rare cycles use.
 
 ## Fix
 
-Partly. A compare of the code register with code_sync in the clock gate enable toggled with every step and cost about 0.2 µA, so it now sees the code register through kit AND gates held low unless force is synchronised high. Two other attempts drew more and were dropped:
+Most climbing cycles are steady steps up: phase UP, no miss pending, code 9 to 14, not done and not forced. In such a step the code counts up whatever the decision, the reference becomes ~rose and missed becomes ~hit, so nothing else can change. The logic now works from that.
 
-| attempt | result at tt |
+| change | effect |
 |---|---|
-| both next states formed from the state alone, kept apart from hit | combinational 3.06 µA |
-| phase, missed, climbed, done and code[3:2] behind a clock gate on valid | flip-flops 1.75 µA, gates 0.67 µA, combinational 3.63 µA |
+| phase, code[3] and done are clocked through a dlclkp_1 on valid, enabled only outside steady steps (code[3] stays set while going up) | 5 flip-flops clocked in a steady step instead of 10 |
+| climbed is decoded from the code and missed (going up, the reference is still at 8 only at code 9 before any decision and at code 10 after a miss) | one flip-flop fewer |
+| the full next state reads the code, tilt and hit through kit and2_0 gates held low in steady steps, and the steady step has its own short path | next-state logic 0.40 µA |
+| the flip-flop holds tilt and drives the comparator directly, so the reference is decoded from it | no tilt driver |
+| output drivers are the kit gates that do the reset masking (and2_0 for the code bits, and2_1 for the strobe, nor2_1 for the sample lines), valid takes a clkbuf_1 | drivers and valid buffer 0.70 µA instead of 1.21 |
+| the reset synchroniser shares the clock gate of the force and code_in synchronisers | one gate fewer on gclk |
 
-Even with no combinational power the remaining parts come to about 3.4 µA, so meeting 3.3 µA needs a smaller next-state function or a larger budget.
+The probe then gave 1.06 µA for the flip-flops, 0.35 µA for the three clock gates, 0.23 µA for the valid buffer, 0.47 µA for the output drivers and the gates ahead of them, and 0.40 µA for the rest, 2.51 µA in all. A random lockstep run of the old and new RTL (80 000 cycles with force, code_in and por_n changed at random times) gave identical outputs.
+
+The fsm_gates bench gave:
+
+| corner | idd_climb_ua | code_gate | idd_gate_ua |
+|---|---|---|---|
+| tt | 2.51 | 15 | 0.077 |
+| ss_cold | 2.14 | 15 | 0.062 |
+| ff_hot | 3.08 | 15 | 0.118 |
+
+A probe of the current must use `.options trtol=1`. The bench holds XSPICE devices, which set trtol to 1, and the gate-level netlist alone at the default trtol read 6.04 µA against the bench's 5.64 µA, because the averaged supply current depends on the time step.

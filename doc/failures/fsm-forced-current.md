@@ -10,4 +10,4 @@ The clock gate enable held force and both stages of its synchroniser, and every 
 
 ## Fix
 
-The reset synchroniser has its own clock gate, which shuts once the reset is released. The force and code_in synchronisers have another, open only while force differs from a synchroniser stage or, with force or its synchroniser high, while code_in differs from the code_in synchroniser. The main gate opens for those changes and stays open only until the forced code or the restart at 8 has loaded, so it closes about two cycles after the last change. The force_tb bench checks that strobes stop under a held force and that the synchronisers are not clocked during a climb.
+The synchronisers sit behind a clock gate of their own, open while the reset is asserted, while force differs from a synchroniser stage or, with force or its synchroniser high, while code_in differs from the code_in synchroniser. The reset synchroniser had a separate gate at first. The two now share one, because each is held reset or clocked with its own value while the other runs. The main gate opens for those changes and stays open only until the forced code or the restart at 8 has loaded, so it closes about two cycles after the last change. The force_tb bench checks that strobes stop under a held force and that the synchronisers are not clocked during a climb.

@@ -10,4 +10,4 @@ valid drove the clock pins of 12 flip-flops directly. In the bench it comes from
 
 ## Fix
 
-valid now enters the logic through a kit clock buffer (sky130_fd_sc_hd__clkbuf_2), so the flip-flops see a sharp edge for any source. The same run then froze at 0.92 µs at code 15, as expected.
+valid now enters the logic through a kit clock buffer, so the flip-flops see a sharp edge for any source. The same run then froze at 0.92 µs at code 15, as expected. The buffer was a clkbuf_2 at first and is a clkbuf_1 now that it drives five flip-flops and one clock gate.
