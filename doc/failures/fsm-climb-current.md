@@ -31,14 +31,14 @@ Most climbing cycles are steady steps up: phase UP, no miss pending, code 9 to 1
 | output drivers are the kit gates that do the reset masking (and2_0 for the code bits, and2_1 for the strobe, nor2_1 for the sample lines), valid takes a clkbuf_1 | drivers and valid buffer 0.70 µA instead of 1.21 |
 | the reset synchroniser shares the clock gate of the force and code_in synchronisers | one gate fewer on gclk |
 
-The probe then gave 1.06 µA for the flip-flops, 0.35 µA for the three clock gates, 0.23 µA for the valid buffer, 0.47 µA for the output drivers and the gates ahead of them, and 0.40 µA for the rest, 2.51 µA in all. A random lockstep run of the old and new RTL (80 000 cycles with force, code_in and por_n changed at random times) gave identical outputs.
+The probe then gave 1.06 µA for the flip-flops, 0.35 µA for the three clock gates, 0.23 µA for the valid buffer, 0.47 µA for the output drivers and the gates ahead of them, and 0.40 µA for the rest, 2.51 µA in all. A random lockstep run of the old and new RTL (80 000 cycles with force, code_in and por_n changed at random times) gave identical outputs. The kit-cell netlist on transistors, driven by a seeded random decision sequence with three forced loads for 60 cycles, gave the code, done and tilt of the Icarus model in every cycle at tt and ff_hot.
 
 The fsm_gates bench gave:
 
 | corner | idd_climb_ua | code_gate | idd_gate_ua |
 |---|---|---|---|
 | tt | 2.51 | 15 | 0.077 |
-| ss_cold | 2.14 | 15 | 0.062 |
-| ff_hot | 3.08 | 15 | 0.118 |
+| ss_cold | 2.07 | 15 | 0.063 |
+| ff_hot | 2.98 | 15 | 0.119 |
 
 A probe of the current must use `.options trtol=1`. The bench holds XSPICE devices, which set trtol to 1, and the gate-level netlist alone at the default trtol read 6.04 µA against the bench's 5.64 µA, because the averaged supply current depends on the time step.
