@@ -3,8 +3,9 @@
 .subckt startup rf rail vss done
 
 * rf coupling into the odd nodes
-* 220 fF: with the p-well junctions in, 150 fF gave 1.46 uA into 1.75 V at -8 dBm and 220 fF
-* 1.75 uA; wider diodes gave less, because their capacitance detunes the pad
+* 220 fF: at -8 dBm, tt, 19 nH and a rail held at 1.75 V, 150, 220 and 290 fF gave 1.51, 1.75 and
+* 1.92 uA, with 1.036, 1.021 and 1.011 V from the main rectifier; wider diodes gave less of both,
+* because their capacitance detunes the pad
 xcc1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xcc3 rf node3 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xcc5 rf node5 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
@@ -30,7 +31,8 @@ xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * two low-vt diodes in one p-well on the even node below them
 * each p-well sits on a node without rf, so its junction to the deep n-well loads no odd node;
-* a p-well on each anode put 5.5 fF on every odd node and halved the rail current
+* a p-well on each anode put about 5.5 fF on every odd node and detuned the pad, which left the main
+* rectifier 0.91 V against 1.04 V for the pairs at about the same rail current
 * the lower diode's body is its anode, the upper one's sits one stage below its own anode
 .subckt startup_pair low odd high dnw vss
 xm1 low low odd low sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
