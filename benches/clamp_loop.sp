@@ -19,9 +19,9 @@ vinj inj 0 dc 0 ac 1
 * shunt gate replica, so ctl sees the load it drives when the loop is closed
 xgate 0 ctl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* the clamp's beta multiplier also has a state with no current, which the dc solver finds at ss_cold;
+* the clamp's beta multiplier also has a state with no current, which the dc solver can find at ss_cold;
 * a rail ramp starts it in operation, and these nodesets pick the same point
-.nodeset v(rail)=1.85 v(ctl)=0.55 v(gate)=0.55 v(xdut.bias)=0.5 v(xdut.pb)=1.3 v(xdut.vref)=0.13 v(xdut.tap)=0.13
+.nodeset v(rail)=1.9 v(xdut.bias)=0.5 v(xdut.pb)=1.3 v(xdut.vref)=0.13 v(xdut.tap)=0.135
 
 .control
 set num_threads=1

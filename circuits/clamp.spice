@@ -17,7 +17,7 @@ xpt tail pb rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.5
 * xsd starts the loop in dc from the divider, since the beta multiplier also has a state with no current
 xcst rail st sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xst rail st bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsd rail t5 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off once bias is up
+xsd rail t5 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mostly off once bias is up
 xsm st bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference
@@ -30,7 +30,7 @@ xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds vref against the gate ch
 * divider
 * fourteen equal lvt pfet diodes set the dc ratio, but they carry well under a nanoampere and take
 * milliseconds to correct it, so the capacitors set the ratio for every transient; the fourteen unit
-* capacitors keep it within 0.5% over corners, where a single large bottom capacitor drifted by 3%
+* capacitors keep it within 0.3% over corners, where a single large bottom capacitor drifted by 3%
 xdx rail t13 t13 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd0 t13 t12 t12 t13 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1 t12 t11 t11 t12 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,12 +65,12 @@ xctrim tap vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 ; input gates on tap
 * small input devices, because their gate charge upsets tap and vref whenever the tail current jumps
 xin1 m1 tap tail rail sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xin2 ctl vref tail rail sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for output resistance, which sets the load regulation
+xm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * adaptive tail
 * a copy of the shunt current, about a twenty-fourth, speeds the amplifier up while the clamp conducts;
-* xren cuts it off while bias is down, since the steering is not valid then
+* xren limits it to a multiple of the bias current, since the steering is not valid while bias is down
 xrep rp gate ren vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xren ren bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrpd rp rp rail rail sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,8 +89,8 @@ xfd fall fall rail rail sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xft ftail fall rail rail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast comparator
-* fo goes high within nanoseconds of tap passing vref while the rail moves; its pull-up on ctl is
-* limited to a multiple of the rail slope, so it stops when the rail stops and cannot overcharge the gate
+* the tail comes only from the rail slope, so fo follows tap against vref only while the rail moves; its
+* pull-up on ctl is limited to a multiple of the slope, so it stops when the rail stops
 xf1 fa1 tap ftail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2 fo vref ftail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa1 fa1 fa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
