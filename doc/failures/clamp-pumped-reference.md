@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the startup bench at 0 dBm the rail peaks at 2.31, 2.25 and 2.26 V at tt, ss_cold and ff_hot, against 1.95 V, and settles at 1.92 to 1.94 V. A probe of the tt run showed vref at 0.147 to 0.151 V while the rail first passed 1.8 to 2.3 V, about 12% above its DC value of 0.133 V, so the comparators saw the set point near 2.1 V. vref was still 0.140 V 300 ns later, where the rail crept up to 1.94 V.
+In the startup bench at 0 dBm the rail peaks at 2.31, 2.25 and 2.27 V at tt, ss_cold and ff_hot, against 1.95 V, and settles at 1.88 to 1.93 V. A probe of the tt run (before the error amplifier's mirror was lengthened) showed vref at 0.147 to 0.151 V while the rail first passed 1.8 to 2.3 V, about 12% above its DC value of 0.133 V, so the comparators saw the set point near 2.1 V. vref was still 0.140 V 300 ns later, where the rail crept up to 1.94 V.
 
 ## Cause
 
