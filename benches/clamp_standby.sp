@@ -9,7 +9,16 @@ xdut rail 0 clamp
 .control
 set num_threads=1
 op
-let i_standby_na = -1e9*i(vrail)
-echo "i_standby_na = $&i_standby_na"
+
+* the beta multiplier also has a state without current, in which the clamp draws nothing;
+* the figure is printed only when the reference is up
+let vref_mv = 1e3*v(xdut.xcore.vref)
+echo "vref_mv = $&vref_mv"
+if vref_mv > 30
+  let i_standby_na = -1e9*i(vrail)
+  echo "i_standby_na = $&i_standby_na"
+else
+  echo "clamp reference is off, no standby figure"
+end
 .endc
 .end
