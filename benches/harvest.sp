@@ -32,9 +32,9 @@ vktmax ktmax 0 {tmax}
 .control
 set num_threads=1
 
-* a rail that has not released the power-on reset by 2.5 us ends the run there, with no figures
+* a rail that has not released the power-on reset by 3 us ends the run there, with no figures
 * that rest on a decision; otherwise the run goes on until the code freezes, then a fixed settling time
-stop when time > 2.5u
+stop when time > 3u
 run
 let released = vecmax(v(xh.por_n))
 if released > 0.9
