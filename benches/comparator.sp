@@ -8,9 +8,14 @@ comparator with both hold capacitors: threshold, decision time and rail current
 .param first = 0.03
 .param tilt = 1
 
-* separate rails so the comparator current is read alone
+* the default reltol leaves up to 1 mV of error in a hold pedestal at ff_hot that depends on
+* the run's history, which reads as hysteresis in the tests one millivolt from the threshold
+.options reltol=1e-4
+
+* separate rails so the comparator, the holds and the next stage are read apart
 vrail_c rail_c 0 {vrail}
 vrail_h rail_h 0 {vrail}
+vrail_l rail_l 0 {vrail}
 
 * vout stand-in
 * a is sampled at cm + diff/2, b first at a - first, then at cm - diff/2
@@ -32,21 +37,23 @@ xhold vin va vb sample_a sample_b rail_h 0 hold
 xcomp va vb strobe tilt rose valid rail_c 0 comparator
 
 * next stage, one kit-sized gate input and wire on each output
-xlrp rose_n rose rail_h rail_h sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrp rose_n rose rail_l rail_l sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlrn rose_n rose 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlvp valid_n valid rail_h rail_h sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvp valid_n valid rail_l rail_l sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlvn valid_n valid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 cwr rose 0 3f
 cwv valid 0 3f
 
 .control
 set num_threads=1
-save v(rose) v(valid) v(strobe) i(vrail_c)
+save v(rose) v(valid) v(strobe) v(va) v(vb) i(vrail_c) i(vrail_h)
 set errors = 0
 set tmin = 1000
 set tmax = -1000
 set tvalid = 0
 set icomp = 0
+set itotal = 0
+set kick = 0
 
 foreach cmname 50 90 130
   foreach tl 0 1
@@ -99,6 +106,9 @@ foreach cmname 50 90 130
       meas tran before find v(valid) at=168n
       meas tran after find v(valid) at=218n
       meas tran current avg i(vrail_c) from=170n to=270n
+      meas tran hold_charge integ i(vrail_h) from=130n to=170n
+      meas tran a_before find v(va) at=170n
+      meas tran b_before find v(vb) at=170n
       let wanted = ($side + 1) / 2
       let got = decision gt 0.8
       let bad = (got ne wanted) + (before gt 0.8) + (after lt 0.8)
@@ -109,6 +119,18 @@ foreach cmname 50 90 130
       else
         meas tran tv trig v(strobe) val=0.8 td=168n rise=1 targ v(valid) val=0.8 td=168n rise=1
         let delay = 1e9 * tv
+        let tdecide = 170n + tv
+        meas tran a_decide find v(va) at=$&tdecide
+        meas tran b_decide find v(vb) at=$&tdecide
+        * the input away from the tilt sees only the preamp
+        if $tl = 1
+          let shift = 1000 * abs(a_decide - a_before)
+        else
+          let shift = 1000 * abs(b_decide - b_before)
+        end
+        if shift > $kick
+          set kick = "$&shift"
+        end
       end
       echo t_valid_tilt{$tl}_cm{$cmname}_side{$side}_ns = $&delay
       if delay > $tvalid
@@ -117,6 +139,11 @@ foreach cmname 50 90 130
       let icur = -1e6 * current
       if icur > $icomp
         set icomp = "$&icur"
+      end
+      * one hold opens and closes every cycle, so its charge over one cycle is added
+      let itot = icur - 1e6 * hold_charge / 100n
+      if itot > $itotal
+        set itotal = "$&itot"
       end
     end
   end
@@ -128,6 +155,8 @@ echo threshold_min_mv = $tmin
 echo threshold_max_mv = $tmax
 echo t_valid_ns = $tvalid
 echo i_comp_ua = $icomp
+echo i_total_ua = $itotal
+echo kick_mv = $kick
 echo decision_errors = $errors
 .endc
 .end

@@ -1,27 +1,58 @@
 .subckt comparator inp inn strobe tilt rose valid rail vss
 
-* tail
-* the tail is precharged to the rail so the pair holds the same gate charge at every strobe,
-* otherwise a held input drifts with the time since the last decision
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrtl tail strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strobe and enable
+* en is high from the strobe edge until the latch has decided, so the preamp draws no
+* current for the rest of the strobe
+xsip sn strobe rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsin sn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstp st sn rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstn st sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_pa en1 sn rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen_pb en vd2 en1 rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen_na en sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_nb en vd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp enb en rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input pair
+* tail current
+* the long device keeps r1 charged at rest, so nb reaches its level within a fraction of
+* a nanosecond of the enable instead of waiting for the reference current alone
+xir r1 vss rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xis nb enb r1 rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xid nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* four times the reference, a few uA, so the pair stays near weak inversion
+xts tail nb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* the tail rests at the rail, so the pair is off with the same gate charge at every strobe
+xtp tail strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preamp
 * low-vt for a 0.5 V common mode at ss_cold, 16 um2 each for 1.9 mV sigma of the pair
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the outputs are precharged high and integrate down at the strobe. The pair drives them
+* without a cascode, because a cascode node left floating recharges slowly after a decision
+* and moves the held inputs by a few mV.
+xppa pa strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xppb pb strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick compensation
+* the pair pulls about 13 fC from each input as it turns on, so each input receives the
+* same charge from st at the strobe edge and the holds stay within about 10 mV at the decision
+xcc_p inp st sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcc_n inn st sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 
 * threshold tilt
-* at each strobe the selected input is stepped up by rail * (cup - cdown) / (hold + gate), about
-* 8.5 mV at tt. It follows the rail and the pair's gate capacitance, not temperature, so it falls
-* to about 7 mV at ss_cold and rises to about 9 mV at ff_hot.
+* at each strobe the selected input is stepped up by rail * (cup - cdown) over the input
+* capacitance, about 8.4 mV at tt and ff_hot. It follows the rail and the input capacitance,
+* not temperature.
 xkpa kickn_p strobe kx_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpf kx_p tiltn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpb kickn_p strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpc kickn_p tiltn rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpd kick_p kickn_p rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpe kick_p kickn_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcup_p inp kick_p sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
+xcup_p inp kick_p sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.22
 xcdn_p inp kickn_p sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xkna kickn_n strobe kx_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xknf kx_n tilt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,26 +60,32 @@ xknb kickn_n strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xknc kickn_n tilt rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xknd kick_n kickn_n rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkne kick_n kickn_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcup_n inn kick_n sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
+xcup_n inn kick_n sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.22
 xcdn_n inn kickn_n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xtip tiltn tilt rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtin tiltn tilt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* cross-coupled latch
-xlnp outp outn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnn outn outp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpp outp outn rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpn outn outp rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch inputs
+* the side whose preamp output falls first feeds its latch node first
+* low-vt so that they conduct after a small fall of the preamp outputs, 0.5 um2 each
+xqa sa pa rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqb sb pb rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge
-xrop outp strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xron outn strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdp dp strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdn dn strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cross-coupled latch, reset low
+xlpa la lb sa rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpb lb la sb rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlna la lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlnb lb la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrla la sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlb lb sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 * the latch nodes see only these inverters, which are in the same state at every strobe,
-* because a latch gate on outp or outn loads it by the last decision and gives a hysteresis over 1 mV
+* because a latch gate on la or lb loads it by the last decision and gives a hysteresis over 1 mV
+xoa_p outp la rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoa_n outp la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xob_p outn lb rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xob_n outn lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xop_p setp outp rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xop_n setp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xon_p setn outn rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
