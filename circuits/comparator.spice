@@ -21,8 +21,8 @@ xir r1 vss rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=
 xis nb enb r1 rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnr nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* four times the reference, a few uA, so the pair stays near weak inversion
-xts tail nb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* six times the reference, about 4 uA, so the pair stays near weak inversion
+xts tail nb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * the tail rests at the rail, so the pair is off with the same gate charge at every strobe
 xtp tail strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -39,8 +39,8 @@ xppb pb strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * kick compensation
 * the pair pulls about 13 fC from each input as it turns on, so each input receives the
 * same charge from st at the strobe edge and the holds stay within about 10 mV at the decision
-xcc_p inp st sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
-xcc_n inn st sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcc_p inp st sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcc_n inn st sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * threshold tilt
 * at each strobe the selected input is stepped up by rail * (cup - cdown) over the input
@@ -67,9 +67,10 @@ xtin tiltn tilt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * latch inputs
 * the side whose preamp output falls first feeds its latch node first
-* low-vt so that they conduct after a small fall of the preamp outputs, 0.5 um2 each
-xqa sa pa rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqb sb pb rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-vt so that they conduct after a small fall of the preamp outputs, 1 um long so that
+* the latch fires late enough at ff_hot for the preamp to build its difference
+xqa sa pa rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqb sb pb rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled latch, reset low
 xlpa la lb sa rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
