@@ -37,15 +37,15 @@ xppa pa strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xppb pb strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kick compensation
-* the pair pulls about 13 fC from each input as it turns on, so each input receives the
-* same charge from st at the strobe edge and the holds stay within about 10 mV at the decision
+* the pair pulls about 15 fC from each input as it turns on. Each input receives about as
+* much from st at the strobe edge, so the holds stay within 25 mV of their value at the decision.
 xcc_p inp st sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcc_n inn st sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * threshold tilt
 * at each strobe the selected input is stepped up by rail * (cup - cdown) over the input
-* capacitance, about 8.4 mV at tt and ff_hot. It follows the rail and the input capacitance,
-* not temperature.
+* capacitance, about 8.4 mV at tt and ff_hot and 7.9 mV at ss_cold. It follows the rail and
+* the input capacitance, not temperature.
 xkpa kickn_p strobe kx_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpf kx_p tiltn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpb kickn_p strobe rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
