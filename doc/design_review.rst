@@ -106,7 +106,7 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - At -10 dBm, tt, with both rectifiers on the pad, 61 to 65% of the available power is lost in the inductor and the start-up rectifier gives 1.4 µA into a held 1.8 V rail against a calibrating load of 6 µA.
      - blocks
      - A rail budget of 0.5 µA below release and 5.5 µA while calibrating; a start-up rectifier with a strong section that done disconnects and a keep-alive section; one series inductance for the whole macro; a lower input Q.
-     - startup bench through the real source with the main rectifier on the pad: with the calibrating load at -10 dBm the rail reached 1.40, 1.03 and 1.69 V at tt, ss_cold and ff_hot (startup_rail_10dbm, missed). fsm_gates prints the climbing current of the kit-cell logic (5.42 µA at tt, missed). doc/rf-power-split.md gives the pad impedance and the power split. The split into strong and keep-alive sections is not built.
+     - startup bench through the real source with the main rectifier on the pad: with the calibrating load at -10 dBm the rail reached 1.40, 1.03 and 1.69 V at tt, ss_cold and ff_hot (startup_rail_10dbm, missed). fsm_gates prints the climbing current of the kit-cell logic (2.51 µA at tt in a block run, after the logic was cut to five flip-flops clocked in a steady step). doc/rf-power-split.md gives the pad impedance and the power split, for the chain as it then stood without well junctions. With its junctions in (diodes paired on the even nodes), the start-up rectifier gives about 1.5 µA into 1.75 V at -8 dBm, tt, in held-rail probes, and the series inductance is 18 nH. The split into strong and keep-alive sections is not built, for the reason in the note on the strong section.
    * - R14
      - The POR released by delay, not by threshold: 1.699 V (tt) and 1.658 V (ff_hot) on a 2 mV/µs ramp against DC trips of 1.677 and 1.643 V, 1.785 to 1.793 V on 0.1 to 20 µs ramps, and no re-assertion at ff_hot.
      - fails rows
@@ -126,7 +126,7 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - The comparator's input pair has about 134 fF of gate a side against 206 fF holds, so each strobe drops both holds by about 0.19 V, and 1% mismatch makes that 1.9 mV.
      - fails rows
      - A clocked preamp between holds of at most 0.2 pF and the latch, with input devices that work at 0.5 V common mode.
-     - comparator and hold benches at every corner: 4 wrong decisions at ss_cold and 1.07 mV held difference at ff_hot (missed). The preamp is not built.
+     - comparator and hold benches at every corner, with the clocked preamp and 190 fF holds: zero wrong decisions and a held difference of at most 0.003 mV at tt, ss_cold and ff_hot in block runs (the earlier 1.07 mV came from the bench sampling both holds at once). Comparator, preamp and holds draw 2.36 µA at 10 MHz at tt, over the 0.7 µA budget, and twenty plain ngspice mismatch samples gave 2.57 mV offset sigma.
    * - R18
      - On the drain side of each diode the junction to the p-well sees about 0.50 V DC at code 15, -8 dBm, and about 0.70 V at the RF peak.
      - risk
@@ -151,7 +151,7 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - Twelve flip-flops at 10 MHz and the clock gate draw about 3.3 µA, so the calibrating load is about 5.3 µA, not 4.5 µA.
      - blocks
      - Calibrating budget 5.5 µA, start-up rectifier sized for 5.5 µA at 1.65 V.
-     - fsm_gates prints the climbing current of the kit-cell logic: 5.42 µA at tt, 4.70 at ss_cold and 6.79 at ff_hot with 10 flip-flops clocked a cycle (fsm_gates_climb_current, missed). powerup has no rail minimum yet, since the rail never releases at -10 dBm.
+     - fsm_gates prints the climbing current of the kit-cell logic: 2.51 µA at tt, 2.07 at ss_cold and 2.98 at ff_hot in block runs, with five flip-flops clocked in a steady climbing step and nine in the others (it was 5.42 µA at tt with ten). powerup has no rail minimum yet, since the rail never releases at -10 dBm.
    * - R23
      - Forcing kept the clock gate open, so the synchronisers clocked about ten flip-flops and the forced code 15 drew about 5.7 µA.
      - fails rows
@@ -166,7 +166,7 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - After freeze at -5 dBm the rail sits at the clamp, so a start-up rectifier left on RF sends about 80 µW into the clamp.
      - fails rows
      - done disconnects the strong section; the keep-alive section carries the frozen load.
-     - startup bench at 0 dBm: 51 to 66 µA into the clamp after done, since done does not cut anything off yet; efficiency_5dbm 7.0 to 9.1% (missed).
+     - startup bench at 0 dBm: 54 to 67 µA into the clamp after done with the rebuilt clamp, since nothing is cut off (first-cut chain); efficiency_5dbm missed. No way of cutting a section off was found that saves power within the 1.8 V ratings (the note on the strong section).
    * - R26
      - The locked rows at three corners come to about 103 CPU minutes on the schematic, plus about 39 for the kit-cell logic in powerup and 13 for rectifier_rf.
      - risk
