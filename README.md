@@ -77,7 +77,7 @@ Run: .ci/run on a fresh clone of 3bd7ed3, 2026-12-23, 1931 s on 8 cores. Netlist
 
 ## Run times
 
-CPU seconds of each run in a pass over every bench at every row's corners with `signoff sim` (2026-12-23, 06:10 to 06:48, schematic, one thread a run). Each RF bench prints its own figure as cpu_s.
+CPU seconds of each run in a pass over every bench at every row's corners with `signoff sim` (2026-12-23, 06:10 to 06:48, schematic, one thread a run), on the netlist before the paired start-up chain, the rebuilt clamp, the five-flip-flop logic and the comparator preamp. Each RF bench prints its own figure as cpu_s. On the present netlist one harvest run at tt, -8 dBm took 772 CPU s (signoff sim, before the preamp merge), and the CI run of 3bd7ed3 took 1931 s of wall time; its per-run CPU has not been tabulated.
 
 | bench | tt | ss_cold | ff_hot | note |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ CPU seconds of each run in a pass over every bench at every row's corners with `
 | fsm_gates | 180 | 181 | 165 | kit-cell logic |
 | rail_current | 108 | | | kit-cell logic, tt only |
 
-The pass over every bench took 38 minutes of wall time on 8 cores and 261 CPU minutes, against the plan's 180. The CI wall time is given with the table above.
+That earlier pass took 38 minutes of wall time on 8 cores and 261 CPU minutes, against the plan's 180. The CI wall time is given with the table above.
 
 ## Simulation settings
 
