@@ -26,6 +26,8 @@ vktmax ktmax 0 {tmax}
 * zero charge: the rectifier's operating point without rf is false
 .tran 20p {tmax} 0 20p uic
 .save v(vout) v(rail) v(done) v(xh.valid) v(xh.por_n) v(kwindow) v(ksettle) v(ktmax)
+.save v(xh.well1) v(xh.well2) v(xh.well3) v(xh.well4) v(xh.well5) v(xh.well6)
+.save v(xh.xrect.node1) v(xh.node2) v(xh.xrect.node3) v(xh.node4) v(xh.xrect.node5)
 
 .control
 set num_threads=1
@@ -47,6 +49,59 @@ if released > 0.9
     resume
   end
 end
+
+
+* p-wells at 200 ns, means over 49 rf periods: bias against the own source (negative is reverse
+* body bias) and level against the rail
+let tw200 = 200e-9 - v(kwindow)[0]
+let dvbw1 = v(xh.well1) - v(xh.xrect.node1)
+let dvbw2 = v(xh.well2) - v(xh.node2)
+let dvbw3 = v(xh.well3) - v(xh.xrect.node3)
+let dvbw4 = v(xh.well4) - v(xh.node4)
+let dvbw5 = v(xh.well5) - v(xh.xrect.node5)
+let dvbw6 = v(xh.well6) - v(vout)
+meas tran dvbmean1 avg dvbw1 from=$&tw200 to=200n
+meas tran dvbmean2 avg dvbw2 from=$&tw200 to=200n
+meas tran dvbmean3 avg dvbw3 from=$&tw200 to=200n
+meas tran dvbmean4 avg dvbw4 from=$&tw200 to=200n
+meas tran dvbmean5 avg dvbw5 from=$&tw200 to=200n
+meas tran dvbmean6 avg dvbw6 from=$&tw200 to=200n
+let pwell1_dvb_200ns_mv = dvbmean1*1e3
+let pwell2_dvb_200ns_mv = dvbmean2*1e3
+let pwell3_dvb_200ns_mv = dvbmean3*1e3
+let pwell4_dvb_200ns_mv = dvbmean4*1e3
+let pwell5_dvb_200ns_mv = dvbmean5*1e3
+let pwell6_dvb_200ns_mv = dvbmean6*1e3
+echo "pwell1_dvb_200ns_mv = $&pwell1_dvb_200ns_mv"
+echo "pwell2_dvb_200ns_mv = $&pwell2_dvb_200ns_mv"
+echo "pwell3_dvb_200ns_mv = $&pwell3_dvb_200ns_mv"
+echo "pwell4_dvb_200ns_mv = $&pwell4_dvb_200ns_mv"
+echo "pwell5_dvb_200ns_mv = $&pwell5_dvb_200ns_mv"
+echo "pwell6_dvb_200ns_mv = $&pwell6_dvb_200ns_mv"
+let above1 = v(xh.well1) - v(rail)
+let above2 = v(xh.well2) - v(rail)
+let above3 = v(xh.well3) - v(rail)
+let above4 = v(xh.well4) - v(rail)
+let above5 = v(xh.well5) - v(rail)
+let above6 = v(xh.well6) - v(rail)
+meas tran abovemean1 avg above1 from=$&tw200 to=200n
+meas tran abovemean2 avg above2 from=$&tw200 to=200n
+meas tran abovemean3 avg above3 from=$&tw200 to=200n
+meas tran abovemean4 avg above4 from=$&tw200 to=200n
+meas tran abovemean5 avg above5 from=$&tw200 to=200n
+meas tran abovemean6 avg above6 from=$&tw200 to=200n
+let pwell1_above_rail_200ns_mv = abovemean1*1e3
+echo "pwell1_above_rail_200ns_mv = $&pwell1_above_rail_200ns_mv"
+let pwell2_above_rail_200ns_mv = abovemean2*1e3
+echo "pwell2_above_rail_200ns_mv = $&pwell2_above_rail_200ns_mv"
+let pwell3_above_rail_200ns_mv = abovemean3*1e3
+echo "pwell3_above_rail_200ns_mv = $&pwell3_above_rail_200ns_mv"
+let pwell4_above_rail_200ns_mv = abovemean4*1e3
+echo "pwell4_above_rail_200ns_mv = $&pwell4_above_rail_200ns_mv"
+let pwell5_above_rail_200ns_mv = abovemean5*1e3
+echo "pwell5_above_rail_200ns_mv = $&pwell5_above_rail_200ns_mv"
+let pwell6_above_rail_200ns_mv = abovemean6*1e3
+echo "pwell6_above_rail_200ns_mv = $&pwell6_above_rail_200ns_mv"
 
 let tstop = time[length(time)-1]
 let twindow = v(kwindow)[0]

@@ -6,6 +6,10 @@ rectifier_rf: well bias, junction and node currents under rf
 .param pin_dbm=-8 rload=100k freq=2.45e9 vclk=1.8 code=8
 .param tstop=1u
 
+* solver settings and the wells' start, varied by the settings sweep
+.param tstep=20p reltol_run=1e-3 well_start=0
+.options reltol={reltol_run}
+
 * main rectifier with its dac and bias on a held rail
 xr rf vout 0 rail well1 well2 well3 well4 well5 well6 node2 node4 rectifier
 rload vout 0 {rload}
@@ -45,7 +49,8 @@ vkwindow kwindow 0 {49/freq}
 * the chain starts from zero charge, because the rectifier's operating point without rf is false,
 * while bias and dac start from their own operating point; bias_startup covers their start from zero charge
 .ic v(xr.node1)=0 v(node2)=0 v(xr.node3)=0 v(node4)=0 v(xr.node5)=0 v(vout)=0
-.tran 20p {tstop} 0 20p
+.ic v(well1)={well_start} v(well2)={well_start} v(well3)={well_start} v(well4)={well_start} v(well5)={well_start} v(well6)={well_start}
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
@@ -55,10 +60,14 @@ let tfrom = tstop - v(kwindow)[0]*4
 meas tran ircopy avg i(vrcopy) from=$&tfrom to=$&tstop
 let rwell = -0.2/ircopy
 meas tran vout_v avg v(vout) from=$&tfrom to=$&tstop
+echo "vout_v = $&vout_v"
 
 meas tran iw1 avg i(vw1) from=$&tfrom to=$&tstop
 let dvbexpr1 = v(well1) - v(xr.node1)
 meas tran dvb1 avg dvbexpr1 from=$&tfrom to=$&tstop
+meas tran well1_mean avg v(well1) from=$&tfrom to=$&tstop
+let well1_v = well1_mean
+echo "well1_v = $&well1_v"
 let dvb1_mv = dvb1*1e3
 echo "dvb1_mv = $&dvb1_mv"
 let junction1_na = (iw1 - dvb1/rwell)*1e9
@@ -70,6 +79,9 @@ echo "forward1_mv = $&forward1_mv"
 meas tran iw2 avg i(vw2) from=$&tfrom to=$&tstop
 let dvbexpr2 = v(well2) - v(node2)
 meas tran dvb2 avg dvbexpr2 from=$&tfrom to=$&tstop
+meas tran well2_mean avg v(well2) from=$&tfrom to=$&tstop
+let well2_v = well2_mean
+echo "well2_v = $&well2_v"
 let dvb2_mv = dvb2*1e3
 echo "dvb2_mv = $&dvb2_mv"
 let junction2_na = (iw2 - dvb2/rwell)*1e9
@@ -81,6 +93,9 @@ echo "forward2_mv = $&forward2_mv"
 meas tran iw3 avg i(vw3) from=$&tfrom to=$&tstop
 let dvbexpr3 = v(well3) - v(xr.node3)
 meas tran dvb3 avg dvbexpr3 from=$&tfrom to=$&tstop
+meas tran well3_mean avg v(well3) from=$&tfrom to=$&tstop
+let well3_v = well3_mean
+echo "well3_v = $&well3_v"
 let dvb3_mv = dvb3*1e3
 echo "dvb3_mv = $&dvb3_mv"
 let junction3_na = (iw3 - dvb3/rwell)*1e9
@@ -92,6 +107,9 @@ echo "forward3_mv = $&forward3_mv"
 meas tran iw4 avg i(vw4) from=$&tfrom to=$&tstop
 let dvbexpr4 = v(well4) - v(node4)
 meas tran dvb4 avg dvbexpr4 from=$&tfrom to=$&tstop
+meas tran well4_mean avg v(well4) from=$&tfrom to=$&tstop
+let well4_v = well4_mean
+echo "well4_v = $&well4_v"
 let dvb4_mv = dvb4*1e3
 echo "dvb4_mv = $&dvb4_mv"
 let junction4_na = (iw4 - dvb4/rwell)*1e9
@@ -103,6 +121,9 @@ echo "forward4_mv = $&forward4_mv"
 meas tran iw5 avg i(vw5) from=$&tfrom to=$&tstop
 let dvbexpr5 = v(well5) - v(xr.node5)
 meas tran dvb5 avg dvbexpr5 from=$&tfrom to=$&tstop
+meas tran well5_mean avg v(well5) from=$&tfrom to=$&tstop
+let well5_v = well5_mean
+echo "well5_v = $&well5_v"
 let dvb5_mv = dvb5*1e3
 echo "dvb5_mv = $&dvb5_mv"
 let junction5_na = (iw5 - dvb5/rwell)*1e9
@@ -114,6 +135,9 @@ echo "forward5_mv = $&forward5_mv"
 meas tran iw6 avg i(vw6) from=$&tfrom to=$&tstop
 let dvbexpr6 = v(well6) - v(vout)
 meas tran dvb6 avg dvbexpr6 from=$&tfrom to=$&tstop
+meas tran well6_mean avg v(well6) from=$&tfrom to=$&tstop
+let well6_v = well6_mean
+echo "well6_v = $&well6_v"
 let dvb6_mv = dvb6*1e3
 echo "dvb6_mv = $&dvb6_mv"
 let junction6_na = (iw6 - dvb6/rwell)*1e9
