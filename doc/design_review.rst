@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - At -8 dBm, code 15, typical, a p-well held only by its deep n-well capacitance sees its terminal swing by about 0.4 V. The junction then rectifies about 12 µA against 0.3 µA of well current and ΔVB collapses.
      - fails rows
      - Each p-well is coupled by MIM capacitors to both terminals of its diode. ΔVB, junction current and peak forward bias of every well are measured with RF applied.
-     - rectifier_rf at code 15, -8 dBm, every corner prints ΔVB, junction current and peak forward bias of every well. Codes 0 and 8 are not run. A run at code 15, tt, with the deep n-well tied hard gave ΔVB of -0.08 to -0.30 V against 0.3 V intended (the note on the deep n-well tie); its rows have not run in sign-off yet and stand in signoff/pending.
+     - rectifier_rf at codes 0, 8 and 15, -8 dBm, every corner, prints ΔVB, junction current and peak forward bias of every well (codes 0 and 8 added to CI; all sixteen with make rectifier-codes, not yet run). At code 15, tt, the well means sat only 48 to 106 mV above their sources with 209 to 264 nA of the 314 nA well current lost in the junctions, and peak forward bias reached 0.63 V on the odd wells, so the 10% limit is far exceeded and the code range or coupling still has to change (listed in signoff/pending). A run at code 15, tt, with the deep n-well tied hard gave ΔVB of -0.08 to -0.30 V against 0.3 V intended (the note on the deep n-well tie); its rows have not run in sign-off yet and stand in signoff/pending.
    * - R5
      - A DAC return sink on node1 (which dips to about -0.27 V each cycle) or node3 conducts backwards and acts as a code-controlled rectifier.
      - fails rows
@@ -136,17 +136,17 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - At zero rail each p-well is clamped about one junction above the rail through its deep n-well junction and the DAC switch drains while Vout rises.
      - risk
      - Ties to the higher of rail and Vout, or the kit's parasitic PNP in the netlist where the path exists.
-     - powerup from zero charge printing each p-well in the first 200 ns; not built.
+     - powerup prints each p-well's bias against its source and its level against the rail at 200 ns, as means over 49 RF periods; not yet run to 200 ns with those means (a short tt probe at -8 dBm read the peaks only). The ties are not built.
    * - R20
      - The staircase windows ended 135 ns after each code's clock edge, so 10 to 13 ns of each window belonged to the next code.
      - fails rows
      - Each window ends a few ns before the code change, found from the code bits.
-     - staircase bench, whose windows now end 3 ns before the load found from bit 0. No staircase has run to its end yet, since the rail never reaches the power-on release at -10 dBm.
+     - staircase bench, whose windows end 3 ns before the load found from bit 0. The staircase now starts with the rail charged (R21); in a 1 µs probe at tt, -10 dBm the rail fell from 1.79 to 1.30 V under the calibrating load, so no staircase has run to its end yet.
    * - R21
      - CI took 71 minutes on 8 cores with no whole-macro figure; a later machine may have 2 cores.
      - blocks
-     - Whole-circuit runs stop when the POR has not released by 1.5 µs, and otherwise a fixed time after done; rectifier_rf starts the bias and DAC from their own operating point and runs 1 µs.
-     - cpu_s printed by every RF bench; the CPU table in the README. Every bench at every row's corners took 261 CPU minutes and 38 minutes of wall time on 8 cores.
+     - Whole-circuit runs stop when the POR has not released in time, and otherwise a fixed time after done. The staircase starts with the rail charged by a bench source that lets go at 300 ns and with the chain near its settled charge, runs forced codes from the release, 16 steps and one calibration, and stops at a reset. rectifier_rf starts the bias and DAC from their own operating point and runs 1 µs.
+     - cpu_s printed by every RF bench, tabulated by scripts/cpu_table.py from a sign-off run into the README. The CI run of 3bd7ed3 printed 195 CPU minutes in the runs that report cpu_s (harvest alone 119), plus the block runs and three powerup runs that reached their limit, so CI is over its 180 CPU minute budget. The precharged staircase took 259 CPU s a simulated µs in a tt probe.
    * - R22
      - Twelve flip-flops at 10 MHz and the clock gate draw about 3.3 µA, so the calibrating load is about 5.3 µA, not 4.5 µA.
      - blocks
@@ -176,9 +176,9 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - The rectifier's operating point without RF is false: chain nodes at 0.22 to 0.33 V where every node must be at zero.
      - fails rows
      - Runs from zero charge use uic. rectifier_rf holds the chain at zero with .ic lines while the bias and DAC take their own operating point.
-     - harvest, powerup and staircase use uic; rectifier_rf.
+     - harvest and powerup use uic from zero charge, the staircase uic from a charged rail and chain; rectifier_rf holds chain and p-wells at zero with .ic.
    * - R28
      - Settled Vout and the mean of diode 6's p-well moved by up to 65 mV and 0.17 V with the step and reltol, so the well's state was either bistable or the simulation ill-posed.
      - blocks
      - The settled state of every p-well must be unique, reached from zero charge and the same within 5 mV across solver settings.
-     - rectifier_rf at three step and tolerance settings and from both well states; not run.
+     - make rectifier-settings (rectifier_rf at tt, -8 dBm, code 15, table in the README): from p-wells at their sources and 0.4 V above them every setting settles to the same values within 0.1 mV, so the state is unique. Vout moves with the step (1.0203, 0.9909 and 0.9831 V at 20, 10 and 5 ps, 0.9812 V at 2.5 ps), so the benches' 20 ps step is about 39 mV high and does not meet the 5 mV agreement (the note on the rectifier step error). The p-well means moved by 1 to 27 mV.

@@ -61,7 +61,7 @@ def table(results):
     spreads = [spread_mv([found[figure] for _case, found in results]) for figure in FIGURES]
     out.append("| spread, mV | | | | " + " | ".join(f"{value:.1f}" for value in spreads) + " |")
     worst = max(spreads)
-    verdict = "agree" if worst <= AGREEMENT_MV else "disagree"
+    verdict = "agree" if worst <= AGREEMENT_MV else "do not agree"
     out += ["", f"worst spread {worst:.1f} mV: the cases {verdict} within {AGREEMENT_MV:.0f} mV"]
     return "\n".join(out) + "\n", worst
 

@@ -25,7 +25,7 @@ for case in step20ps_reltol1e-3_well0 step20ps_reltol1e-3_well0.4 step10ps_relto
 done
 output=$(python3 "$script" table "$work/out") || { echo "good runs refused"; exit 1; }
 printf '%s\n' "$output" | grep -q '^| spread, mV | | | | 3.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 7.0 |$' || { echo "wrong spread"; printf '%s\n' "$output"; exit 1; }
-printf '%s\n' "$output" | grep -q 'worst spread 7.0 mV: the cases disagree within 5 mV' || { echo "wrong verdict"; exit 1; }
+printf '%s\n' "$output" | grep -q 'worst spread 7.0 mV: the cases do not agree within 5 mV' || { echo "wrong verdict"; exit 1; }
 
 # the same spread with the order of the two wells reversed
 sed -i 's/^well6_v = .*/well6_v = 0.893/' "$work/out/step20ps_reltol1e-3_well0.4/spec/rectifier_rf/tt/run.log"

@@ -100,12 +100,29 @@ These settings apply to every bench and are part of what the figures mean.
 | setting | where | reason |
 |---|---|---|
 | Copies of the kit's pw2dn and ps2dn junction subcircuits with rs = 0 and fcs = 0.9, otherwise unchanged | circuits/rectifier.spice | The kit's 900e-12 series resistance gives each junction an internal node that the solver cannot resolve; the whole macro stalled on the p-wells and took ten times longer. With the default fcs of 0.5, ngspice stops with "timestep too small" once a junction reaches half of php (0.267 V), with the kit's own model as well. tests/unit/junction_copy.sh holds junction current at every bias and capacitance below 0.25 V to the kit's subcircuits at tt, ss and ff. |
-| KLU, trapezoidal integration, 20 ps maximum step | signoff/harvester.toml, every RF deck | A 400 ns run of the first-cut whole macro at tt, -8 dBm, took 73 CPU s with these settings; the review of the first cut measured 571 CPU s for 300 ns with the kit's junctions. |
-| Runs from zero charge use `uic` | harvest, powerup, staircase | The rectifier's operating point without RF is false (chain nodes at 0.2 to 0.3 V). |
-| rectifier_rf holds the chain nodes at zero with `.ic` and lets bias and DAC take their operating point | benches/rectifier_rf.sp | It measures the wells under RF, not the start-up of the bias. |
+| KLU, trapezoidal integration, 20 ps maximum step | signoff/harvester.toml, every RF deck | CPU time: a 400 ns run of the first-cut whole macro at tt, -8 dBm, took 73 CPU s; the review of the first cut measured 571 CPU s for 300 ns with the kit's junctions. The step is not converged: on the rectifier alone at tt, -8 dBm, code 15, Vout is 39 mV higher at 20 ps than at 2.5 ps, while 5 ps is within 2 mV (table below and the note on the rectifier step error), so every Vout figure from a 20 ps run is high by about that much. |
+| Runs from zero charge use `uic` | harvest, powerup | The rectifier's operating point without RF is false (chain nodes at 0.2 to 0.3 V). |
+| The staircase starts with the rail charged by a 1.8 V bench source behind 1 kohm that lets go at 300 ns, and the chain and p-wells charged to a sixth of 0.5 V a stage | benches/staircase.sp | Its rows ask for calibration against the staircase, not for start-up; from zero charge Vout creeps for microseconds and the run would exceed its CPU budget. |
+| rectifier_rf holds the chain nodes and p-wells at zero with `.ic` and lets bias and DAC take their operating point | benches/rectifier_rf.sp | It measures the wells under RF, not the start-up of the bias. The p-wells' start is a parameter, so that the settled state can be reached from both sides. |
 | Equal units in parallel are one kit instance with `m=N mult=N`, never `nf` | circuits/welldac.spice, circuits/rectifier.spice | The kit bins a multi-finger device by its total width, and its w=4 nf=4 pfet bin is invalid. `mult` scales the mismatch of the group as for N units, in one draw. |
-| Whole-circuit runs stop when the power-on reset has not released by 1.5 µs (2.5 µs in harvest), and otherwise a fixed time after done (harvest 400 ns, powerup 600 ns) | benches/harvest.sp, powerup.sp, staircase.sp | CPU time: such a run cannot freeze within its row anyway. |
+| Whole-circuit runs stop when the power-on reset has not released by 1.5 µs (3 µs in harvest, 0.6 µs in the precharged staircase), and otherwise a fixed time after done (harvest 400 ns, powerup 600 ns, staircase 300 ns); the staircase also stops at a reset after the release | benches/harvest.sp, powerup.sp, staircase.sp | CPU time: such a run cannot freeze within its row anyway. |
 | The logic runs in ngspice's d_cosim (Icarus) behind kit-cell drivers in harvest and staircase, and as its kit-cell netlist on transistors in powerup, rail_current and fsm_gates | circuits/cal_fsm_cosim.spice, build/fsm/ | A kit-cell netlist costs about three times as much a time point. The co-simulated logic draws no rail current, so harvest's rail is lighter than the chip's while calibrating; powerup carries the real load. |
+
+### Solver settings and well states
+
+rectifier_rf at tt, -8 dBm, 100 kohm, code 15, rail held at 1.8 V (schematic), from `make rectifier-settings` (scripts/rectifier_settings.py, 2026-12-23). Vout and every p-well mean are in volts. From both well states each setting gives the same values, so the settled state is unique; across the step it moves, so the settings do not yet agree within the 5 mV that the architecture asks.
+
+| case | step | reltol | wells start at | vout_v | well1_v | well2_v | well3_v | well4_v | well5_v | well6_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| step20ps_reltol1e-3_well0 | 20 ps | 1e-3 | +0 V | 1.0203 | 0.3119 | 0.4108 | 0.6564 | 0.7333 | 0.9771 | 1.0457 |
+| step20ps_reltol1e-3_well0.4 | 20 ps | 1e-3 | +0.4 V | 1.0203 | 0.3119 | 0.4108 | 0.6564 | 0.7333 | 0.9771 | 1.0457 |
+| step10ps_reltol1e-3_well0 | 10 ps | 1e-3 | +0 V | 0.9909 | 0.3112 | 0.4081 | 0.6453 | 0.7210 | 0.9567 | 1.0247 |
+| step10ps_reltol1e-3_well0.4 | 10 ps | 1e-3 | +0.4 V | 0.9909 | 0.3112 | 0.4081 | 0.6453 | 0.7210 | 0.9568 | 1.0247 |
+| step5ps_reltol1e-4_well0 | 5 ps | 1e-4 | +0 V | 0.9831 | 0.3110 | 0.4074 | 0.6423 | 0.7178 | 0.9512 | 1.0189 |
+| step5ps_reltol1e-4_well0.4 | 5 ps | 1e-4 | +0.4 V | 0.9831 | 0.3110 | 0.4074 | 0.6423 | 0.7178 | 0.9512 | 1.0189 |
+| spread, mV | | | | 37.2 | 1.0 | 3.4 | 14.1 | 15.5 | 26.0 | 26.8 |
+
+worst spread 37.2 mV: the cases do not agree within 5 mV
 
 ## Pins
 
