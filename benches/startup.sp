@@ -6,9 +6,9 @@ startup: start-up rectifier from zero charge through the rf source, main rectifi
 .include ../circuits/por.spice
 .include rf_source.inc
 
-.param pin_dbm=-10 freq=2.45e9 vclk=1.8
-.param t_done=2.0u tstop=3.0u
-.param i_cal=5.5u i_frozen=2.4u
+.param pin_dbm=-10 freq=2.45e9 vclk=1.8 rload=100e3
+.param t_done=2.0u t_idle=2.6u tstop=3.0u
+.param i_cal=5.5u i_frozen=2.5u
 
 * pad ammeters
 vmain rf rf_main 0
@@ -16,7 +16,7 @@ vstart rf rf_start 0
 
 * main rectifier at code 0, deep n-wells on the rail
 xr rf_main vout 0 rail well1 well2 well3 well4 well5 well6 node2 node4 rectifier
-rload vout 0 100k
+rload vout 0 {rload}
 
 * control rail
 xstart rf_start rail 0 done startup
@@ -33,48 +33,57 @@ bdone done_src 0 v = v(rail)*ramp_done(time)
 rdone done_src done 1k
 
 * logic load on the rail
-* the calibrating current flows only while por_n is high, the frozen current from done on; both fall off
-* below about 0.1 V like a transistor sink
-bload rail 0 i = (i_cal*min(max((v(por_n)-0.9)/0.2, 0), 1)*(1-ramp_done(time)) + i_frozen*ramp_done(time))*(1 - exp(-max(v(rail), 0)/0.03))
+* the calibrating current flows only while por_n is high, the frozen current from done to t_idle, and none
+* after that; both fall off below about 0.1 V like a transistor sink
+bload rail 0 i = (i_cal*min(max((v(por_n)-0.9)/0.2, 0), 1)*(1-ramp_done(time)) + i_frozen*(ramp_done(time)-ramp_idle(time)))*(1 - exp(-max(v(rail), 0)/0.03))
 .func ramp_done(t) {min(max((t-t_done)/200p, 0), 1)}
+.func ramp_idle(t) {min(max((t-t_idle)/200p, 0), 1)}
 
 * measurement constants, read back in the control section
 vkdone kdone 0 {t_done}
+vkidle kidle 0 {t_idle}
 vkstop kstop 0 {tstop}
 vkwindow kwindow 0 {49/freq}
 vkfreq kfreq 0 {freq}
 vkavail kavail 0 {pavail}
 vkrmatch krmatch 0 {rmatch}
+vkrload krload 0 {rload}
 
 .tran 20p {tstop} 0 20p uic
 .save v(rail) v(por_n) v(done) v(vout) v(rf) v(rfm) i(lmatch) i(vmain) i(vstart) i(vclamp)
-.save v(kdone) v(kstop) v(kwindow) v(kfreq) v(kavail) v(krmatch)
+.save v(kdone) v(kidle) v(kstop) v(kwindow) v(kfreq) v(kavail) v(krmatch) v(krload)
 
 .control
 set num_threads=1
 run
 let t_done = v(kdone)[0]
+let t_idle = v(kidle)[0]
 let tstop = v(kstop)[0]
 let window = v(kwindow)[0]
 let freq = v(kfreq)[0]
 let pavail = v(kavail)[0]
 let rmatch = v(krmatch)[0]
+let rl = v(krload)[0]
 let cal_to = t_done
 let cal_from = t_done - window
-let end_to = tstop
-let end_from = tstop - window
+let end_to = t_idle
+let end_from = t_idle - window
+let idle_to = tstop
+let idle_from = tstop - window
 
 * power-on release before done, 1 if the calibrating load was drawn
 meas tran por_high max v(por_n) from=0 to=$&cal_to
 let por_released = por_high gt 0.9
 echo "por_released = $&por_released"
 
-* rail
+* rail with 5.5, 2.5 and 0 uA of load
 meas tran rail_end_v avg v(rail) from=$&cal_from to=$&cal_to
 meas tran rail_frozen_v avg v(rail) from=$&end_from to=$&end_to
+meas tran rail_idle_v avg v(rail) from=$&idle_from to=$&idle_to
 meas tran rail_max_v max v(rail)
 echo "rail_end_v = $&rail_end_v"
 echo "rail_frozen_v = $&rail_frozen_v"
+echo "rail_idle_v = $&rail_idle_v"
 echo "rail_max_v = $&rail_max_v"
 
 * time to 1.75 V, printed only if the rail gets there
@@ -85,10 +94,13 @@ if t_rail > 0
   echo "t_rail_us = $&t_rail_us"
 end
 
-* clamp and main rectifier after done
+* clamp and main rectifier after done, frozen load
 meas tran i_clamp avg i(vclamp) from=$&end_from to=$&end_to
 let i_clamp_ua = i_clamp*1e6
 echo "i_clamp_ua = $&i_clamp_ua"
+meas tran i_clamp_cal avg i(vclamp) from=$&cal_from to=$&cal_to
+let i_clamp_cal_ua = i_clamp_cal*1e6
+echo "i_clamp_cal_ua = $&i_clamp_cal_ua"
 meas tran vout_v avg v(vout) from=$&end_from to=$&end_to
 echo "vout_v = $&vout_v"
 
@@ -111,12 +123,12 @@ let p_enter_cal_uw = cal_enter*1e6
 let p_coil_cal_uw = cal_coil*1e6
 let p_start_cal_uw = cal_start*1e6
 let p_main_cal_uw = cal_main*1e6
-let p_load_cal_uw = cal_vout*cal_vout/100e3*1e6
+let p_load_cal_uw = cal_vout*cal_vout/rl*1e6
 let p_enter_frozen_uw = end_enter*1e6
 let p_coil_frozen_uw = end_coil*1e6
 let p_start_frozen_uw = end_start*1e6
 let p_main_frozen_uw = end_main*1e6
-let p_load_frozen_uw = vout_v*vout_v/100e3*1e6
+let p_load_frozen_uw = vout_v*vout_v/rl*1e6
 echo "p_avail_uw = $&p_avail_uw"
 echo "p_enter_cal_uw = $&p_enter_cal_uw"
 echo "p_coil_cal_uw = $&p_coil_cal_uw"
