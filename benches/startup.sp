@@ -7,7 +7,7 @@ startup: start-up rectifier from zero charge through the rf source, main rectifi
 .include rf_source.inc
 
 .param pin_dbm=-10 freq=2.45e9 vclk=1.8 rload=100e3
-.param t_done=2.0u t_idle=2.6u tstop=3.0u
+.param t_load=1.2u t_done=2.0u t_idle=3.0u tstop=3.6u
 .param i_cal=5.5u i_frozen=2.5u
 
 * pad ammeters
@@ -33,9 +33,11 @@ bdone done_src 0 v = v(rail)*ramp_done(time)
 rdone done_src done 1k
 
 * logic load on the rail
-* the calibrating current flows only while por_n is high, the frozen current from done to t_idle, and none
-* after that; both fall off below about 0.1 V like a transistor sink
-bload rail 0 i = (i_cal*min(max((v(por_n)-0.9)/0.2, 0), 1)*(1-ramp_done(time)) + i_frozen*(ramp_done(time)-ramp_idle(time)))*(1 - exp(-max(v(rail), 0)/0.03))
+* The calibrating current starts at the power-on release or at t_load, whichever comes first, so that
+* rail_end_v is taken under that load even where the power-on reset releases late. The frozen current
+* flows from done to t_idle and none after that. Both fall off below about 0.1 V like a transistor sink.
+bload rail 0 i = (i_cal*max(min(max((v(por_n)-0.9)/0.2, 0), 1), ramp_load(time))*(1-ramp_done(time)) + i_frozen*(ramp_done(time)-ramp_idle(time)))*(1 - exp(-max(v(rail), 0)/0.03))
+.func ramp_load(t) {min(max((t-t_load)/200p, 0), 1)}
 .func ramp_done(t) {min(max((t-t_done)/200p, 0), 1)}
 .func ramp_idle(t) {min(max((t-t_idle)/200p, 0), 1)}
 

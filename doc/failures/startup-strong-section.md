@@ -1,15 +1,26 @@
-# Start-up rectifier: no strong section for done to cut off
+# Start-up rectifier: strong section and keep-alive section
 
-## What failed
+## What is built
 
-The plan splits the start-up rectifier into a strong section, which done disconnects after freeze, and a keep-alive section sized for the frozen load. No way of cutting the strong section off was found that both saves power and stays within the ratings of the kit's 1.8 V devices, so the chain is one section and done is unused inside it.
+The start-up rectifier holds two four-stage Dickson chains of nfet_01v8_lvt diodes on the pad and the rail. The keep-alive section (440 fF coupling, w=2 diodes, p-wells on the even nodes) is always on. The strong section (220 fF coupling, w=1 diodes) is cut off by done.
 
-## Cause
+| section | coupling | diodes | done high |
+|---|---|---|---|
+| keep-alive | 440 fF | w=2, l=0.15 | unchanged |
+| strong | 220 fF | w=1, l=0.15 | gate and p-well of diodes 3, 5 and 7 at vss |
 
-The chain's diodes conduct only near the peaks of the swing, so each coupling capacitor moves the charge of one rail-current cycle across the whole node swing. The RF power drawn is then close to 2N times the swing times the rail current, whatever the rail voltage. Held-rail probes at tt, -8 dBm (main rectifier at code 0 on the pad, rail at 1.75 V, schematic, first-cut chain without its well junctions) gave 21.1 µW for 3.19 µA, 14.4 µW for 2.23 µA and 10.1 µW for 1.60 µA with three sizes of coupling capacitor, which is 6.3 to 6.6 µW for each microampere into the rail.
+The chain draws RF power only while it passes current, close to 2N times the node swing for each unit of rail current, so the strong section must stop conducting rather than be disconnected from the rail. An open four-stage chain pumps its output to several volts, and a switch on the RF side carries the coupling capacitor's current. In the strong section, done therefore moves the gate and the p-well of diodes 3, 5 and 7 from their anodes (the even nodes) to vss through a small inverter supplied from the anode. Diode 1 has its anode at vss and stays a diode. With done high, the troughs of node 3, 5 and 7 are clamped about one threshold below vss by the switched devices, each even node is pumped to at most about twice the node swing, and node 7 stays below the rail, so the section passes no current and draws about 1 µW. The p-well has to move with the gate, because a p-well left on the anode forward-biases its junctions to the odd node above and keeps the section pumping.
 
-A section therefore stops drawing power only when its current stops, that is with its output open. An open four-stage chain pumps its output toward eight times the node swing (the node swing is about 0.85 V peak at -8 dBm), and the switch between that output and the rail has to block the difference, several volts above the 1.8 V rating. A switch on the RF side of the section carries the coupling capacitor's current: with the switch's width chosen for the least loss, the resistance against its own junction capacitance is estimated to cost a few microwatts a node, about what the section draws.
+Held-rail probes (schematic, tt, 18 nH, main rectifier at code 0, 1.2 µs, means over the last 49 RF periods):
 
-## What is done instead
+| input power | rail | done | keep-alive | strong | start-up power | main rectifier power | Vout |
+|---|---|---|---|---|---|---|---|
+| -8 dBm | 1.75 V | low | 1.29 µA | 0.48 µA | 12.2 µW | 45.0 µW | 0.926 V, 100 kohm |
+| -8 dBm | 1.75 V | high | 1.40 µA | -0.002 µA | 10.3 µW | 46.1 µW | 0.943 V, 100 kohm |
+| -5 dBm | 1.80 V | high | 3.34 µA | -0.001 µA | 24.6 µW | 179.3 µW | 0.711 V, 20 kohm |
 
-The rail current is what sets the start-up rectifier's share of the pad, so the frozen load is kept small (clamp, bias, POR and gated logic) and the chain is sized so that its current into the rail at -8 dBm is close to that load. The split stays listed as open in signoff/pending.
+With done high at -5 dBm the strong section's nodes stay between -0.51 and 1.45 V and its switched p-wells within 25 mV of vss.
+
+## What is still missing
+
+A second section on the pad lowers the swing of the first, and near its open-circuit voltage the chain's current falls steeply with that swing (the note on parallel sections). The keep-alive section alone gives 1.40 µA into 1.75 V at -8 dBm against the frozen load of about 1.8 µA, and both sections 1.77 µA against the calibrating load of 5.5 µA. So the split saves the strong section's share at -5 dBm and above, and does not make the rail at -10 and -8 dBm. The single 220 fF chain that it replaces gave 1.49 µA at -8 dBm.
