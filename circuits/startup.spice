@@ -65,8 +65,8 @@ xjd vss dnw startup_ps2dn area=35.2 perim=24.8
 * pair of the strong section whose gate and p-well done moves from the anode to vss
 * The p-well must move with the gate. Left on the anode, its junctions to the odd node above conduct as
 * soon as that node's trough is clamped near vss, and the section keeps pumping through them.
-* With well at vss every odd node of the section is clamped one threshold below vss, no node pumps
-* above about twice its swing, and the section passes no current to the rail below about 0 dBm.
+* With done high the section passes no current to a held rail at -8, -5 and 0 dBm. Note that node 7 keeps
+* the level it had while conducting, so gate and drain of the top switched diode see up to 2.5 V at 0 dBm.
 .subckt startup_pair_switched low odd high dnw vss done
 xm1 low well odd well sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2 odd odd high well sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,7 +9,7 @@ The start-up rectifier holds two four-stage Dickson chains of nfet_01v8_lvt diod
 | keep-alive | 440 fF | w=2, l=0.15 | unchanged |
 | strong | 220 fF | w=1, l=0.15 | gate and p-well of diodes 3, 5 and 7 at vss |
 
-The chain draws RF power only while it passes current, close to 2N times the node swing for each unit of rail current, so the strong section must stop conducting rather than be disconnected from the rail. An open four-stage chain pumps its output to several volts, and a switch on the RF side carries the coupling capacitor's current. In the strong section, done therefore moves the gate and the p-well of diodes 3, 5 and 7 from their anodes (the even nodes) to vss through a small inverter supplied from the anode. Diode 1 has its anode at vss and stays a diode. With done high, the troughs of node 3, 5 and 7 are clamped about one threshold below vss by the switched devices, each even node is pumped to at most about twice the node swing, and node 7 stays below the rail, so the section passes no current and draws about 1 µW. The p-well has to move with the gate, because a p-well left on the anode forward-biases its junctions to the odd node above and keeps the section pumping.
+The chain draws RF power only while it passes current, close to 2N times the node swing for each unit of rail current, so the strong section must stop conducting rather than be disconnected from the rail. An open four-stage chain pumps its output to several volts, and a switch on the RF side carries the coupling capacitor's current. In the strong section, done therefore moves the gate and the p-well of diodes 3, 5 and 7 from their anodes (the even nodes) to vss through a small inverter supplied from the anode. Diode 1 has its anode at vss and stays a diode. With done high, the switched devices block every path from the even nodes up to the rail, so the section passes no current and draws about 1 µW. The p-well has to move with the gate, because a p-well left on the anode forward-biases its junctions to the odd node above and keeps the section pumping.
 
 Held-rail probes (schematic, tt, 18 nH, main rectifier at code 0, 1.2 µs, means over the last 49 RF periods):
 
@@ -19,7 +19,7 @@ Held-rail probes (schematic, tt, 18 nH, main rectifier at code 0, 1.2 µs, means
 | -8 dBm | 1.75 V | high | 1.40 µA | -0.002 µA | 10.3 µW | 46.1 µW | 0.943 V, 100 kohm |
 | -5 dBm | 1.80 V | high | 3.34 µA | -0.001 µA | 24.6 µW | 179.3 µW | 0.711 V, 20 kohm |
 
-With done high at -5 dBm the strong section's nodes stay between -0.51 and 1.45 V and its switched p-wells within 25 mV of vss.
+Started with done high, the strong section's nodes stay between -0.51 and 1.45 V at -5 dBm and its switched p-wells within 25 mV of vss. Switched from done low to done high after 1 µs of operation (held rail, 2 µs runs), the section passes 0.008 µA at -5 and 0 dBm, but node 7 keeps its level from conduction and swings from 0.60 to 2.46 V at -5 dBm and from 0.25 to 2.52 V at 0 dBm, while the gate and p-well of diode 7 sit at vss. That is about 2.5 V across gate and drain of diode 7 and from gate to body of diode 8, against at most about 1.45 V across any two terminals of the section with done low at 0 dBm, so the strong section exceeds the 1.8 V ratings after done. A gate level for diode 7 that follows node 6 rather than vss is the next step.
 
 ## What is still missing
 
