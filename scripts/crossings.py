@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench at the crossing corners and writes doc/crossings.md.
 
-usage: crossings.py run OUT_DIR DOC [JOBS]
+usage: crossings.py run OUT_DIR DOC [JOBS [BENCH ...]]
        crossings.py doc OUT_DIR DOC
-"run" simulates every bench at every corner of crossings/crossings.toml with signoff sim into
-OUT_DIR/CORNER/BENCH, JOBS at a time (default 4), then writes DOC; "doc" only reads the runs.
+"run" simulates every bench (or the benches named) at every corner of crossings/crossings.toml
+with signoff sim into OUT_DIR/CORNER/BENCH, JOBS at a time (default 2), then writes DOC from
+every run in OUT_DIR; "doc" only reads the runs.
 A run that left no table is written as such, and so is every row that is not met.
 """
 import subprocess
@@ -81,12 +82,16 @@ def main(argv):
         raise SystemExit(__doc__.strip())
     out, doc = Path(argv[2]), Path(argv[3])
     if argv[1] == "run":
-        jobs = int(argv[4]) if len(argv) > 4 else 4
+        jobs = int(argv[4]) if len(argv) > 4 else 2
+        chosen = argv[5:] or [bench for _block, bench in BENCHES]
+        unknown = [bench for bench in chosen if bench not in [name for _block, name in BENCHES]]
+        if unknown:
+            raise SystemExit("crossings: unknown bench " + ", ".join(unknown))
         for corner in CORNERS:
             (out / corner).mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             for corner in CORNERS:
-                for _block, bench in BENCHES:
+                for bench in chosen:
                     pool.submit(simulate, out, corner, bench)
     elif not out.is_dir():
         raise SystemExit(f"crossings: {out} is missing")
