@@ -33,7 +33,8 @@ xbias rail 0 ibias bias
 
 xdac raildac 0 ibias b0 b1 b2 b3 well1 well2 well3 well4 well5 well6 node2 node4 vout welldac
 
-* rectifier stand-in, 1 Mohm well resistors and about 40 fF of p-well
+* rectifier stand-in, 1 Mohm well resistors, about 40 fF of p-well and the two rf coupling
+* capacitors, returned to the node that holds each well's resistor
 xr1 well1 node2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
 xr2 well2 node2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
 xr3 well3 node4 0 sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
@@ -46,6 +47,18 @@ cw3 well3 0 40f
 cw4 well4 0 40f
 cw5 well5 0 40f
 cw6 well6 0 40f
+xka1 well1 node2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk1 well1 node2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xka2 well2 node2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk2 well2 node2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xka3 well3 node4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk3 well3 node4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xka4 well4 node4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk4 well4 node4 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xka5 well5 vout sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk5 well5 vout sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xka6 well6 vout sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xkk6 well6 vout sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 vn2 n2s 0 0.3
 vn4 n4s 0 0.65
 vno nos 0 1.0
