@@ -29,6 +29,14 @@ xprefc ibias vcp pk rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0
 * an eighth-current branch through a long diode
 xvcpd vcp vcp rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ 32 times the cascode length at an eighth of its current, so the unit drains sit 0.12 to 0.2 V below the rail
 xvcpn vcp cn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ a copy of the sink level's lower diode, so vcp does not wait for the sink line
+xvcpn0 vcp gn vcps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ eight sink units in series
+xvcpn1 vcps1 gn vcps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn2 vcps2 gn vcps3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn3 vcps3 gn vcps4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn4 vcps4 gn vcps5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn5 vcps5 gn vcps6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn6 vcps6 gn vcps7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpn7 vcps7 gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode levels held against the switch edges
 

@@ -10,4 +10,4 @@ The source cascode level vcp was pulled down by a stack of sink units on the sin
 
 ## Fix
 
-vcp is pulled down by a copy of the lower diode of the sink cascode level, which is fed from ibias alone. The DAC now reaches its final currents from zero charge at every corner, but only after 11 to 15 us at tt and ss_cold, because the cascode levels and the unit gate line are charged by a few nA.
+vcp is also pulled down by a copy of the lower diode of the sink cascode level, which is fed from ibias alone. That copy alone, without the stack on gn, made the operating point at ff_hot pass through a model overflow that voids the run, so both are kept. The DAC now reaches its final currents from zero charge at every corner, but only after 11 to 15 us at tt and ss_cold, because the cascode levels and the unit gate line are charged by a few nA.
