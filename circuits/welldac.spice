@@ -26,8 +26,8 @@ xprefk pk vss pd rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xprefc ibias vcp pk rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ one well cascode
 
 * source cascode level
-* an eighth-current branch through a long diode
-xvcpd vcp vcp rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ 32 times the cascode length at an eighth of its current, so the unit drains sit 0.12 to 0.2 V below the rail
+* a branch of a few nA through a long diode
+xvcpd vcp vcp rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ 32 times the cascode length at about a quarter of its current, so the unit drains sit about 0.15 V below the rail
 xvcpn vcp cn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ a copy of the sink level's lower diode, so vcp does not wait for the sink line
 xvcpn0 vcp gn vcps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ eight sink units in series
 xvcpn1 vcps1 gn vcps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,10 +38,10 @@ xvcpn5 vcps5 gn vcps6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218
 xvcpn6 vcps6 gn vcps7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcpn7 vcps7 gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* cascode levels held against the switch edges
 
 * sink reference
-* a copy of the source reference into a sink unit, switch and cascode, gate taken below the cascode
+* four copies of the source reference into four sink units, switches and cascodes, gate taken
+* below the cascode, so the sink line can follow the chain nodes as they rise from zero
 xnfeed nfd ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xnfeedk nfk vss nfd rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnfeedc gn vcp nfk rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
@@ -148,15 +148,16 @@ xw6c3 well6 vcp qw6_3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as
 
 * feed-forward charge
 * each bit puts its share of the well charge in at its edge, sized on 40 fF of p-well plus the
-* rectifier's two coupling capacitors; bits 0 and 1 are the difference of two capacitors because
-* their share is below the smallest one
+* rectifier's two coupling capacitors; bits 0 and 1 are the difference of two capacitors, because
+* their share is below the smallest one. each well's capacitors meet on their own node and reach
+* the well through 0.5 Mohm, so they do not hold the well still at rf
 xff1_0a b0f ff1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.49
 xff1_0b b0n ff1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xff1_1a b1f ff1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.86
 xff1_1b b1n ff1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xff1_2a b2f ff1 sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
 xff1_3a b3f ff1 sky130_fd_pr__cap_mim_m3_1 w=1.79 l=1.79
-xrff1 ff1 well1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=68
+xrff1 ff1 well1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=68    $ half a well resistor, about 10 ns against the capacitors
 xff2_0a b0f ff2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.49
 xff2_0b b0n ff2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xff2_1a b1f ff2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.86
