@@ -10,4 +10,4 @@ The source gate line was driven toward the replica voltage by a pull-up diode an
 
 ## Fix
 
-The line driver is removed. The unit gates hang directly on the reference node: ibias runs through one unit, one always-on switch and one cascode, and the gates are taken below the cascode, so the reference unit has the same gate and drain voltage as every well unit. The sink line is built the same way. This also removes 76 nA of standing current. The welldac bench now gives 276, 295 and 309 mV at ss_cold, tt and ff_hot, and 285 mV at tt with a 1.6 V rail.
+The line driver is removed. The unit gates hang directly on the reference node: ibias runs through one unit, one always-on switch and one cascode, and the gates are taken below the cascode, so the reference unit has the same gate and drain voltage as every well unit. The sink line is built the same way. This also removes 76 nA of standing current. The welldac bench now gives 277, 294 and 307 mV at ss_cold, tt and ff_hot, and 284 and 300 mV at tt with 1.6 and 1.95 V rails.
