@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the feed-forward capacitors tied straight to the p-wells, rectifier_rf at tt, -8 dBm, code 15 gave Vout 0.888 V, against 1.020 V with the previous DAC.
+With the feed-forward capacitors tied straight to the p-wells, rectifier_rf at tt, -8 dBm, code 15 gave Vout 0.888 V. The same DAC with the resistor described below gave 1.016 V, and the previous DAC 1.020 V.
 
 ## Cause
 
