@@ -1,0 +1,15 @@
+# Well DAC: slow start from zero charge
+
+## What failed
+
+After the line driver was removed, bias_startup at tt from zero charge gave dac_settle_us 11.2 and sink_settle_us 11.4 on a 0.1 us ramp, and 7.5 to 15.6 us over the three corners, against 0.3 us.
+
+## Cause
+
+The gate capacitance of the unit line couples ibias up with the rail, so the units start off and the line comes down only by the 19 nA of the bias sink. The sink cascode level vcn and the source cascode level vcp are fed by branches of about 2.4 nA, so vcn stays near zero for microseconds, and the sink line cannot come up until it does.
+
+## Fix
+
+A start-up kick is placed in the DAC. Two MIM capacitors from the rail charge the nodes su and sg while the rail rises. su drives a follower that lifts vcn, and pulls vcp and ibias down through long devices gated by vcn. sg drives a follower that lifts the sink line. sg is released by a low-vt device on the sink line just below its level. su is released by a unit on the line that charges det once the line carries current, or by the sink line and vcn together. Once released, both nodes sit at ground and draw nothing, and at the operating point they are held there, so the dc figures are unchanged. Every path ends by a level that the DAC itself reaches, so no state leaves the DAC off.
+
+On a 0.1 us ramp at tt this gives 0.72 and 1.43 us. The rest is the natural relaxation of the lines: at tt the unit line has 3.2 Mohm against about 0.22 pF (a 0.71 us time constant, from an ac run at the operating point), and a current within 10% needs the line within about 3.6 mV, so any release more than a few mV away costs about two time constants.
