@@ -64,15 +64,15 @@ xcnd cn1 cn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 
 
 * start-up kick
 * the rail edge charges su and sg, which hold the levels near their operating points until the
-* line is loaded, and draw nothing once discharged. su ends when one unit has put about 2 fC
-* into det, so the line is released close to its current rather than when the sink line answers
+* line is loaded, and draw nothing once discharged. su ends when one unit has put
+* a few fC into det, so the line is released near its current, not when the sink line answers
 xsuc rail su sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ about 30 fF, several times the gates it drives
 xsun rail su vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ follower, vcn near su less a threshold
 xsuik ibias su sui vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsuil sui vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long, so the line falls in about 0.2 us and overshoots little
+xsuil sui vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long, to limit the pull on the line
 xsupk vcp su sup vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsupl sup vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet det ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ one well unit
+xdet det ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ one well unit, low-vt so det and su are firmly set at dc
 xdoff su det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xsuoffa su gn suo vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4    $ also ends once the sink line and vcn are both up
 xsuoffb suo vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
