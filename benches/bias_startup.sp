@@ -63,5 +63,6 @@ echo "i_well_na = $&i_well_na"
 echo "sink_settle_us = $&sink_settle_us"
 echo "i_sink_na = $&i_sink_na"
 echo "i_rail_ua = $&i_rail_ua"
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end

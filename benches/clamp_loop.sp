@@ -40,5 +40,6 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "f_unity_hz = $&f_unity"
 echo "loop_gain_db = $&dc_gain_db"
 echo "rail_v = $&op1.v_rail"
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end

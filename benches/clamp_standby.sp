@@ -20,5 +20,6 @@ if vref_mv > 30
 else
   echo "clamp reference is off, no standby figure"
 end
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end

@@ -81,5 +81,6 @@ echo "por_n_settle_max_v = $&por_n_settle_max_v"
 echo "i_por_ua = $&i_por_ua"
 echo "i_por_top_ua = $&i_por_top_ua"
 echo "por_n_low_max_v = $&por_n_low_max_v"
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end

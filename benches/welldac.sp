@@ -177,5 +177,6 @@ end
 echo residue_up_pct = $&worst_up
 echo residue_down_pct = $&worst_down
 echo residue_pct = $&residue
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end
