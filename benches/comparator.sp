@@ -48,6 +48,7 @@ cwv valid 0 3f
 set num_threads=1
 save v(rose) v(valid) v(strobe) v(va) v(vb) i(vrail_c) i(vrail_h)
 set errors = 0
+set margin = 1000
 set tmin = 1000
 set tmax = -1000
 set tvalid = 0
@@ -101,7 +102,8 @@ foreach cmname 50 90 130
       alterparam diff = $&trial
       alterparam first = $&opposite
       reset
-      tran 0.1n 272n
+      * a fine step, so that the order of rose and valid is resolved
+      tran 0.1n 272n 0 20p
       meas tran decision find v(rose) at=218n
       meas tran before find v(valid) at=168n
       meas tran after find v(valid) at=218n
@@ -119,6 +121,25 @@ foreach cmname 50 90 130
       else
         meas tran tv trig v(strobe) val=0.8 td=168n rise=1 targ v(valid) val=0.8 td=168n rise=1
         let delay = 1e9 * tv
+        * rose within a tenth of the rail of its new level, against valid at half the rail
+        meas tran rail_level find v(strobe) at=200n
+        meas tran rose_before find v(rose) at=168n
+        let rose_level = rail_level * (0.5 + 0.4 * $side)
+        let valid_level = rail_level / 2
+        let lead = 1000
+        if (rose_before - rail_level / 2) * $side < 0
+          if $side = 1
+            meas tran settle when v(rose)=$&rose_level td=170n rise=1
+          else
+            meas tran settle when v(rose)=$&rose_level td=170n fall=1
+          end
+          meas tran fire when v(valid)=$&valid_level td=170n rise=1
+          let lead = 1e9 * (fire - settle)
+          echo rose_valid_tilt{$tl}_cm{$cmname}_side{$side}_ns = $&lead
+        end
+        if lead < $margin
+          set margin = "$&lead"
+        end
         let tdecide = 170n + tv
         meas tran a_decide find v(va) at=$&tdecide
         meas tran b_decide find v(vb) at=$&tdecide
@@ -156,6 +177,12 @@ echo threshold_max_mv = $tmax
 echo t_valid_ns = $tvalid
 echo i_comp_ua = $icomp
 echo i_total_ua = $itotal
+echo idd_10mhz_ua = $itotal
+* no decision that moved rose means no margin was measured
+if $margin > 999
+  set margin = -99
+end
+echo rose_valid_margin_ns = $margin
 echo kick_mv = $kick
 echo decision_errors = $errors
 .endc

@@ -11,3 +11,5 @@ Not located. On the same ten samples, doubling the input pair's area (16 by 2 µ
 ## Fix
 
 Not fixed. The next step is to enlarge one group of devices at a time on the same samples until the offset of each sample moves.
+
+With the present comparator (narrower latch inputs, series tilt capacitors) twenty samples with seeds 1 to 20, in the same direct runs at tt and 0.9 V common mode, gave 1.65 mV sigma and a mean of 0.30 mV. The same seeds before the tilt change gave 2.38 mV, so the tilt capacitors carried part of the spread. The input pair is unchanged, because a larger pair adds tail and compensation charge to a rail current that is already over its budget.

@@ -10,4 +10,14 @@ At the decision at code 10, rose fell from 1.81 V to 0.19 V in the same time ste
 
 ## Fix
 
-None in the logic, which can't delay its clock without a delay chain. rose must settle before valid by more than the deepest path from rose to a flip-flop (up to nine gates outside steady steps) at every corner, so the comparator's valid needs more delay after rose, or a completion detect on rose and its complement. The margin has not been measured with a step fine enough to resolve it. Until then the rail_current code before force is not a measure of the logic.
+The comparator now holds valid back until rose has settled. A completion gate lets cdn fall only when the set-reset latch agrees with the set input that fired (setp with rose high, or setn with roseb high). A starved stage then discharges a node through a short nfet on a static 40 nA bias (a chain of long pfets into an nfet diode), and a weak inverter with positive feedback and two output inverters give valid. valid still falls within about a nanosecond of the strobe's fall.
+
+The comparator testbench measures the margin at a 20 ps maximum step, in every decision that moves rose, from rose within a tenth of the rail of its new level to valid at half the rail.
+
+| corner | rose_valid_margin_ns (worst) | t_valid_ns (strobe to valid, worst) |
+|---|---|---|
+| ss_cold | 5.36 | 29.0 |
+| tt | 2.18 | 13.1 |
+| ff_hot | FFM | FFV |
+
+At ss_cold nine sky130_fd_sc_hd gates of 0.07 to 0.31 ns each and a flip-flop setup of up to about 0.7 ns (ss_n40C_1v60 Liberty) take at most about 3.6 ns, so 5.36 ns holds with margin. The slowest valid, 29 ns after the strobe at ss_cold and 0.5 V common mode, shortens the settling window of the next code to about 70 ns there. The rail_current code sequence has not been rerun with this comparator.
