@@ -148,7 +148,7 @@ xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42
 
 * valid delay
 * dl discharges through the starved branch after completion, which holds valid back by
-* about 2.3 ns at tt, 6 ns at ss_cold and 1.6 ns at ff_hot after rose has settled. The
+* about 2.2 ns at tt, 5.4 ns at ss_cold and 1.5 ns at ff_hot after rose has settled. The
 * feedback device ends the slow ramp once vw starts to rise, to limit the crowbar current
 * of the weak inverter.
 xdl_p dl cd rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

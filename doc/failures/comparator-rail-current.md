@@ -32,6 +32,6 @@ Partly fixed. The tilt steps the selected input through two 1 µm MIM capacitors
 |---|---|
 | ss_cold | 2.21 |
 | tt | 2.43 |
-| ff_hot | FFHOT |
+| ff_hot | 2.89 |
 
 Meeting 0.7 µA needs a different preamp: one whose input pair does not swing its tail over the full rail at every strobe, or a smaller pair with the offset trimmed. Feeding the tail from the static bias of the valid delay saved only about 4 fC ("Comparator: tail current from the static delay bias").

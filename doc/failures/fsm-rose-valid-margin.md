@@ -18,6 +18,6 @@ The comparator testbench measures the margin at a 20 ps maximum step, in every d
 |---|---|---|
 | ss_cold | 5.36 | 29.0 |
 | tt | 2.18 | 13.1 |
-| ff_hot | FFM | FFV |
+| ff_hot | 1.48 | 7.9 |
 
 At ss_cold nine sky130_fd_sc_hd gates of 0.07 to 0.31 ns each and a flip-flop setup of up to about 0.7 ns (ss_n40C_1v60 Liberty) take at most about 3.6 ns, so 5.36 ns holds with margin. The slowest valid, 29 ns after the strobe at ss_cold and 0.5 V common mode, shortens the settling window of the next code to about 70 ns there. The rail_current code sequence has not been rerun with this comparator.
