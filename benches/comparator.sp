@@ -185,5 +185,6 @@ end
 echo rose_valid_margin_ns = $margin
 echo kick_mv = $kick
 echo decision_errors = $errors
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end

@@ -96,5 +96,6 @@ echo track_error_mv = $errmax
 echo held_diff_mv = $diffmax
 echo tau_min_ns = $taumin
 echo tau_max_ns = $taumax
+shell sh $ROOT/scripts/cpu_time
 .endc
 .end
