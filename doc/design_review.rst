@@ -116,17 +116,17 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - The well-bias reference was PTAT: ibias 13.4, 22.0 and 35.7 nA at ss_cold, tt and ff_hot, so ΔVB at code 15 was 0.23, 0.33 and 0.46 V.
      - fails rows
      - circuits/bias.spice sets ibias from the threshold difference of a standard and a low-threshold nfet across five well resistors in series, so ΔVB at code 15 depends on a resistor ratio. Every mirror uses one unit device.
-     - welldac bench driven by the real bias block (welldac_dvb15): 311 mV at tt, 254 mV at ss_cold and 350 mV at ff_hot with the present DAC, whose low-threshold source units lose current with their drain voltage (missed). The first DAC gave 280 to 300 mV over corners and rails but took 20 to 35 µs to bias up.
+     - welldac bench driven by the real bias block (welldac_dvb15): with cascoded unit sources whose reference unit sits at the drain voltage of every well unit, 293.5, 276.6 and 306.5 mV at tt, ss_cold and ff_hot, and 284.5 and 299.8 mV at tt with 1.6 and 1.95 V rails (met, block runs). The cascoded DAC starts slowly: bias_dac_settle and bias_sink_settle read 0.11 to 13.1 µs against 0.3 µs (missed).
    * - R16
      - The DAC's drain switches kick the wells: at tt with the real bias, a step from 7 to 8 leaves +72% of the step at 95 ns and 8 to 7 shows a quarter of its fall.
      - fails rows
      - Code steps without an uncontrolled kick, residue below 15% of the step at the decision.
-     - welldac bench residue of every code step, both directions (welldac_residue): 26, 30 and 24% at tt, ss_cold and ff_hot (missed; no feed-forward charge yet).
+     - welldac bench residue of every code step, both directions (welldac_residue), with a feed-forward charge from each bit's driver into the wells: 10.5, 13.0 and 20.2% at tt, ss_cold and ff_hot (missed at ff_hot; it was 26, 30 and 24% without the feed-forward).
    * - R17
      - The comparator's input pair has about 134 fF of gate a side against 206 fF holds, so each strobe drops both holds by about 0.19 V, and 1% mismatch makes that 1.9 mV.
      - fails rows
      - A clocked preamp between holds of at most 0.2 pF and the latch, with input devices that work at 0.5 V common mode.
-     - comparator and hold benches at every corner, with the clocked preamp and 190 fF holds: zero wrong decisions and a held difference of at most 0.003 mV at tt, ss_cold and ff_hot in block runs (the earlier 1.07 mV came from the bench sampling both holds at once). Comparator, preamp and holds draw 2.36 µA at 10 MHz at tt, over the 0.7 µA budget, and twenty plain ngspice mismatch samples gave 2.57 mV offset sigma.
+     - comparator and hold benches at every corner, with the clocked preamp and 190 fF holds: zero wrong decisions and a held difference of at most 0.003 mV at tt, ss_cold and ff_hot in block runs (the earlier 1.07 mV came from the bench sampling both holds at once). After the valid path was rebuilt (completion gate and a slow stage, so that valid follows the settled rose), zero wrong decisions and held differences of at most 0.005 mV at every corner; comparator, preamp and holds draw 2.43 µA at 10 MHz at tt (2.21 and 2.89 µA at ss_cold and ff_hot), over the 0.7 µA budget, and 20 direct ngspice mismatch samples (seeds 1 to 20, tt) gave 1.65 mV offset sigma.
    * - R18
      - On the drain side of each diode the junction to the p-well sees about 0.50 V DC at code 15, -8 dBm, and about 0.70 V at the RF peak.
      - risk
@@ -161,12 +161,12 @@ The first cut was read as netlists, benches and logic, and measured in short run
      - At ss_cold a 55 ns well pole and a 25 ns output pole leave 31% of a step at 95 ns, 37% with a tracking hold on Vout.
      - fails rows
      - A feed-forward charge into each p-well per code step and a clocked preamp with small holds.
-     - welldac residue both ways at ss_cold (30%, missed); the feed-forward charge and the preamp are not built.
+     - welldac residue both ways with the feed-forward charge: 13.0% at ss_cold (met) and 20.2% at ff_hot (missed); the clocked preamp and 190 fF holds are built (R17). valid comes up to 29 ns after the strobe at ss_cold, so the settling window there is about 70 ns; the staircase at ss_cold has not checked that.
    * - R25
      - After freeze at -5 dBm the rail sits at the clamp, so a start-up rectifier left on RF sends about 80 µW into the clamp.
      - fails rows
      - done disconnects the strong section; the keep-alive section carries the frozen load.
-     - startup bench at 0 dBm: 54 to 67 µA into the clamp after done with the rebuilt clamp, since nothing is cut off (first-cut chain); efficiency_5dbm missed. No way of cutting a section off was found that saves power within the 1.8 V ratings (the note on the strong section).
+     - startup bench at 0 dBm: 55 µA into the clamp after done, since nothing is cut off; efficiency_5dbm missed. A strong section whose diodes 3, 5 and 7 done turns off (gate and p-well to vss) was built and measured: at -5 dBm, tt, held rail, it passed no current after done and the main rectifier's power rose from 176 to 181 µW, but its keep-alive section gave only 1.40 µA into 1.75 V at -8 dBm and diode 7 saw about 2.5 V after done, so it was not kept (the note on the strong section).
    * - R26
      - The locked rows at three corners come to about 103 CPU minutes on the schematic, plus about 39 for the kit-cell logic in powerup and 13 for rectifier_rf.
      - risk
