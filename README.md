@@ -154,8 +154,9 @@ The climb keeps the best code so far as its reference. Going up from 8, a code b
 | rtl/cal_fsm.sv | calibration logic, synthesisable SystemVerilog on sky130_fd_sc_hd |
 | benches/ | plain ngspice decks, one for each bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, notes on design failures, the RF power split at the pad |
-| scripts/ | logic synthesis to a kit-cell netlist, CPU-time probe for benches |
+| doc/ | design review, notes on design failures, the RF power split at the pad, the crossing runs |
+| scripts/ | logic synthesis to a kit-cell netlist, CPU-time probe for benches, tables of results, CPU time, solver settings and crossings |
+| crossings/ | corners at the crossings of the specification's ranges, for `make crossings` only |
 | tests/ | unit tests, the logic's Icarus benches, planted faults |
 
 The harvest and staircase benches run the logic in ngspice's d_cosim (Icarus) behind kit-cell drivers on the rail. The powerup, rail_current and fsm_gates benches run it as its kit-cell netlist on transistors.
@@ -168,6 +169,8 @@ The project needs the tools of its machine: ngspice 45, Yosys with read_slang, I
 - `make test` runs what CI runs: unit tests, the logic's Icarus benches, `signoff run` on every configuration in signoff/, and the pending list.
 
 `.ci/run` installs what is missing and calls `make test`.
+
+Longer runs are make targets outside CI: `make rectifier-settings` (rectifier_rf at three solver settings from two well states), `make rectifier-codes` (rectifier_rf at all sixteen codes, not yet run) and `make crossings` (each block's shortest bench at the crossings, written to doc/crossings.md).
 
 ## Open items
 

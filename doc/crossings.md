@@ -25,8 +25,10 @@ Each block's shortest bench was run on the schematic at the crossings of the spe
 | welldac | welldac | worst share of any one-code step, up or down, left in a well bias 95 ns after the step | at most 15 | 54.111 | % | ss_cold_rc_typical | missed on the schematic |
 | welldac | welldac | well DAC rail current at code 15 | at most 1.9 | 1.7559 | uA | ss_cold_rc_typical | met on the schematic |
 | welldac | welldac | well DAC rail current at code 8 | at most 1 | 0.91472 | uA | ss_cold_rc_typical | met on the schematic |
-| hold | hold | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/ss_cold_rc_typical/hold/spec/table.md' |
-| comparator | comparator | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/ss_cold_rc_typical/comparator/spec/table.md' |
+| hold | hold | hold tracking error 30 ns after a 100 mV step, inputs 0.5 to 1.3 V | at most 0.5 | 0.0213 | mV | ss_cold_rc_typical | met on the schematic |
+| hold | hold | difference of the two held values for equal inputs | at most 0.3 | 0.001 | mV | ss_cold_rc_typical | met on the schematic |
+| comparator | comparator | wrong decisions of comparator and holds 1 mV beyond the threshold, both tilts, common mode 0.5, 0.9 and 1.3 V | at most 0 | 0 |  | ss_cold_rc_typical | met on the schematic |
+| comparator | comparator | rail current of comparator, preamp and holds at 10 MHz, worst case of the decision runs | at most 0.7 | 2.1374 | uA | ss_cold_rc_typical | missed on the schematic |
 | cal_fsm | fsm_gates | kit-cell netlist of the calibration logic climbs to code 15 against a comparator stand-in that always reports a rise | at least 15, at most 15 | 15 |  | ss_cold_rc_typical | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the kit-cell logic while climbing, clock running, comparator stand-in on its own supply, five whole clock periods | at most 3.3 | 2.0716 | uA | ss_cold_rc_typical | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the frozen kit-cell logic with the clock running | at most 0.15 | 0.063123 | uA | ss_cold_rc_typical | met on the schematic |
@@ -54,8 +56,10 @@ Each block's shortest bench was run on the schematic at the crossings of the spe
 | welldac | welldac | worst share of any one-code step, up or down, left in a well bias 95 ns after the step | at most 15 | 16.143 | % | ff_hot_1v6 | missed on the schematic |
 | welldac | welldac | well DAC rail current at code 15 | at most 1.9 | 2.1939 | uA | ff_hot_1v6 | missed on the schematic |
 | welldac | welldac | well DAC rail current at code 8 | at most 1 | 1.2494 | uA | ff_hot_1v6 | missed on the schematic |
-| hold | hold | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/ff_hot_1v6/hold/spec/table.md' |
-| comparator | comparator | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/ff_hot_1v6/comparator/spec/table.md' |
+| hold | hold | hold tracking error 30 ns after a 100 mV step, inputs 0.5 to 1.3 V | at most 0.5 | 0.0001 | mV | ff_hot_1v6 | met on the schematic |
+| hold | hold | difference of the two held values for equal inputs | at most 0.3 | 0.016 | mV | ff_hot_1v6 | met on the schematic |
+| comparator | comparator | wrong decisions of comparator and holds 1 mV beyond the threshold, both tilts, common mode 0.5, 0.9 and 1.3 V | at most 0 | 0 |  | ff_hot_1v6 | met on the schematic |
+| comparator | comparator | rail current of comparator, preamp and holds at 10 MHz, worst case of the decision runs | at most 0.7 | 2.2395 | uA | ff_hot_1v6 | missed on the schematic |
 | cal_fsm | fsm_gates | kit-cell netlist of the calibration logic climbs to code 15 against a comparator stand-in that always reports a rise | at least 15, at most 15 | 15 |  | ff_hot_1v6 | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the kit-cell logic while climbing, clock running, comparator stand-in on its own supply, five whole clock periods | at most 3.3 | 2.3328 | uA | ff_hot_1v6 | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the frozen kit-cell logic with the clock running | at most 0.15 | 0.081918 | uA | ff_hot_1v6 | met on the schematic |
@@ -83,8 +87,10 @@ Each block's shortest bench was run on the schematic at the crossings of the spe
 | welldac | welldac | worst share of any one-code step, up or down, left in a well bias 95 ns after the step | at most 15 | - | % | - | not measured |
 | welldac | welldac | well DAC rail current at code 15 | at most 1.9 | - | uA | - | not measured |
 | welldac | welldac | well DAC rail current at code 8 | at most 1 | - | uA | - | not measured |
-| hold | hold | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/tt_rc_high/hold/spec/table.md' |
-| comparator | comparator | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/tt_rc_high/comparator/spec/table.md' |
+| hold | hold | hold tracking error 30 ns after a 100 mV step, inputs 0.5 to 1.3 V | at most 0.5 | 0.007 | mV | tt_rc_high | met on the schematic |
+| hold | hold | difference of the two held values for equal inputs | at most 0.3 | 0.0016 | mV | tt_rc_high | met on the schematic |
+| comparator | comparator | wrong decisions of comparator and holds 1 mV beyond the threshold, both tilts, common mode 0.5, 0.9 and 1.3 V | at most 0 | 0 |  | tt_rc_high | met on the schematic |
+| comparator | comparator | rail current of comparator, preamp and holds at 10 MHz, worst case of the decision runs | at most 0.7 | 2.511 | uA | tt_rc_high | missed on the schematic |
 | cal_fsm | fsm_gates | kit-cell netlist of the calibration logic climbs to code 15 against a comparator stand-in that always reports a rise | at least 15, at most 15 | 15 |  | tt_rc_high | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the kit-cell logic while climbing, clock running, comparator stand-in on its own supply, five whole clock periods | at most 3.3 | 2.5104 | uA | tt_rc_high | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the frozen kit-cell logic with the clock running | at most 0.15 | 0.076955 | uA | tt_rc_high | met on the schematic |
@@ -112,10 +118,12 @@ Each block's shortest bench was run on the schematic at the crossings of the spe
 | welldac | welldac | worst share of any one-code step, up or down, left in a well bias 95 ns after the step | at most 15 | 12.585 | % | tt_rc_low | met on the schematic |
 | welldac | welldac | well DAC rail current at code 15 | at most 1.9 | 2.2046 | uA | tt_rc_low | missed on the schematic |
 | welldac | welldac | well DAC rail current at code 8 | at most 1 | 1.2365 | uA | tt_rc_low | missed on the schematic |
-| hold | hold | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/tt_rc_low/hold/spec/table.md' |
-| comparator | comparator | - | - | - | - | - | no table: [Errno 2] No such file or directory: 'build/crossings/tt_rc_low/comparator/spec/table.md' |
+| hold | hold | hold tracking error 30 ns after a 100 mV step, inputs 0.5 to 1.3 V | at most 0.5 | 0 | mV | tt_rc_low | met on the schematic |
+| hold | hold | difference of the two held values for equal inputs | at most 0.3 | 0.0012 | mV | tt_rc_low | met on the schematic |
+| comparator | comparator | wrong decisions of comparator and holds 1 mV beyond the threshold, both tilts, common mode 0.5, 0.9 and 1.3 V | at most 0 | 0 |  | tt_rc_low | met on the schematic |
+| comparator | comparator | rail current of comparator, preamp and holds at 10 MHz, worst case of the decision runs | at most 0.7 | 2.3599 | uA | tt_rc_low | missed on the schematic |
 | cal_fsm | fsm_gates | kit-cell netlist of the calibration logic climbs to code 15 against a comparator stand-in that always reports a rise | at least 15, at most 15 | 15 |  | tt_rc_low | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the kit-cell logic while climbing, clock running, comparator stand-in on its own supply, five whole clock periods | at most 3.3 | 2.5104 | uA | tt_rc_low | met on the schematic |
 | cal_fsm | fsm_gates | rail current of the frozen kit-cell logic with the clock running | at most 0.15 | 0.076955 | uA | tt_rc_low | met on the schematic |
 
-Rows not met or without a table: 51.
+Rows not met or without a table: 47.
