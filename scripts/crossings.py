@@ -13,12 +13,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from results_table import rows
+
 CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_cold_rc_typical", "ff_hot_1v6", "tt_rc_high", "tt_rc_low"]
 BENCHES = [("rectifier", "rectifier_rf"), ("startup", "startup"), ("clamp", "clamp_standby"),
            ("clamp", "clamp_loop"), ("por", "por"), ("bias", "bias_startup"), ("welldac", "welldac"),
            ("hold", "hold"), ("comparator", "comparator"), ("cal_fsm", "fsm_gates")]
-HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 CORNER_TEXT = {
     "ss_cold_rc_typical": "ss, -40 C, 1.6 V, resistors and capacitors typical",
@@ -26,21 +27,6 @@ CORNER_TEXT = {
     "tt_rc_high": "tt, 25 C, 1.8 V, resistors and capacitors high",
     "tt_rc_low": "tt, 25 C, 1.8 V, resistors and capacitors low",
 }
-
-
-def rows(table_text):
-    lines = [line for line in table_text.splitlines() if line.strip()]
-    if not lines or lines[0].strip() != HEADER:
-        raise ValueError("the table does not start with the sign-off table header")
-    found = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
-        if len(cells) != 8:
-            raise ValueError(f"a row has {len(cells)} cells, not 8")
-        found.append(cells)
-    if not found:
-        raise ValueError("the table has no rows")
-    return found
 
 
 def simulate(out, corner, bench):
