@@ -79,21 +79,20 @@ Run: .ci/run on a fresh clone of 3bd7ed3, 2026-12-23, 1931 s on 8 cores. Netlist
 
 ## Run times
 
-CPU seconds of each run in a pass over every bench at every row's corners with `signoff sim` (2026-12-23, 06:10 to 06:48, schematic, one thread a run), on the netlist before the paired start-up chain, the rebuilt clamp, the five-flip-flop logic and the comparator preamp. Each RF bench prints its own figure as cpu_s. On the present netlist one harvest run at tt, -8 dBm took 772 CPU s (signoff sim, before the preamp merge), and the CI run of 3bd7ed3 took 1931 s of wall time; its per-run CPU has not been tabulated.
+CPU seconds of every run of .ci/run on a fresh clone of 3bd7ed3 (2026-12-23, schematic, one thread a run, 1931 s of wall time on 8 cores), tabulated by scripts/cpu_table.py from the cpu_s line of each run, with the number of runs in parentheses. At that commit only the RF benches printed cpu_s; the block benches (bias_startup, clamp, comparator, hold, por, welldac) print it since, and the three powerup runs reached their time limit, so those runs are not in the sum. The sum is over the 180 CPU minute budget before they are counted.
 
-| bench | tt | ss_cold | ff_hot | note |
+| bench | tt | ss_cold | ff_hot | sum |
 |---|---|---|---|---|
-| harvest, -8 dBm, 2.45 GHz | 640 | 509 | 625 | ss_cold stops at 2.5 µs without a release |
-| harvest, -8 dBm, 2.40 and 2.48 GHz | 634, 614 | 508, 545 | 648, 619 | |
-| harvest, -5 dBm, 20 kΩ | 616 | 602 | 592 | |
-| powerup, -10 dBm | - | - | - | each run reached the bench's 15 minute limit before the release check at 1.5 µs, so none printed cpu_s |
-| staircase, -10 dBm | 297 | 272 | 300 | stops at 1.5 µs without a release; eight mismatch samples at tt about 300 each |
-| startup, -10 and 0 dBm | 187, 276 | 185, 260 | 178, 238 | |
-| rectifier_rf, code 15, -8 dBm | 116 | 110 | 119 | |
-| fsm_gates | 180 | 181 | 165 | kit-cell logic |
-| rail_current | 108 | | | kit-cell logic, tt only |
+| fsm_gates | 87 (1) | 94 (1) | 98 (1) | 279 |
+| harvest | 2377 (4) | 2259 (4) | 2509 (4) | 7146 |
+| rail_current | 107 (1) | - | - | 107 |
+| rectifier_rf | 70 (1) | 72 (1) | 69 (1) | 211 |
+| staircase | 2350 (9) | 250 (1) | 263 (1) | 2863 |
+| startup | 363 (2) | 368 (2) | 350 (2) | 1081 |
 
-That earlier pass took 38 minutes of wall time on 8 cores and 261 CPU minutes, against the plan's 180. The CI wall time is given with the table above.
+CPU seconds (runs) by bench and corner; sum 11687 s (194.8 CPU minutes); runs that printed no cpu_s: 42
+
+On the present netlist a harvest run takes about 1200 CPU s (1184 to 1258 s in the unfinished CI run of 208ef93, against 509 to 640 s before), and the precharged staircase about 260 CPU s a simulated µs (tt probe).
 
 ## Simulation settings
 
