@@ -22,4 +22,49 @@ printf 'garbage\n' > "$work/bad.md"
 if python3 "$script" "$work/bad.md" "$work/README.md" 2>/dev/null; then echo "garbled table accepted"; exit 1; fi
 printf '| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n| a | b |\n' > "$work/short.md"
 if python3 "$script" "$work/short.md" "$work/README.md" 2>/dev/null; then echo "short row accepted"; exit 1; fi
+
+# a row the run could not measure takes its pending reason when that reason says missed
+cat > "$work/limits.toml" <<'TOML'
+[[spec]]
+name = "vout"
+about = "Vout at -8 dBm"
+
+[[spec]]
+name = "startup"
+about = "start-up time"
+
+[[spec]]
+name = "efficiency"
+about = "efficiency"
+TOML
+cat > "$work/table2.md" <<'MD'
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vout at -8 dBm | at least 1 |  | V |  |  |  | not measured |
+| start-up time | at most 2 |  | us |  |  |  | not measured |
+| efficiency | at least 12 | 8.1 | % | tt | 8.1 | 8.1 | missed on the schematic |
+MD
+cat > "$work/pending" <<'TXT'
+# comment
+x:spec:vout    missed: 0.95 V at tt
+x:spec:startup    not measured: no run
+x:spec:efficiency    missed: 8.1% at tt
+model    not built
+TXT
+python3 "$script" "$work/table2.md" "$work/README.md" "run Y" --pending "$work/pending" "$work/limits.toml" || { echo "pending refused"; exit 1; }
+grep -q '^| Vout at -8 dBm | at least 1 | - | V | - | missed: 0.95 V at tt (this run: not measured) |$' "$work/README.md" || { echo "missed reason not written"; cat "$work/README.md"; exit 1; }
+grep -q '^| start-up time | at most 2 | - | us | - | not measured |$' "$work/README.md" || { echo "not measured row changed"; exit 1; }
+grep -q '^| efficiency | at least 12 | 8.1 | % | tt | missed on the schematic |$' "$work/README.md" || { echo "run status replaced"; exit 1; }
+printf 'x:spec:vout\n' > "$work/keyonly"
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/keyonly" "$work/limits.toml" 2>/dev/null; then echo "pending line without reason accepted"; exit 1; fi
+printf 'x:spec:nothing    missed: 1 V\n' > "$work/unknown"
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/unknown" "$work/limits.toml" 2>/dev/null; then echo "unknown pending row accepted"; exit 1; fi
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/none" "$work/limits.toml" 2>/dev/null; then echo "missing pending accepted"; exit 1; fi
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/pending" 2>/dev/null; then echo "pending without configuration accepted"; exit 1; fi
+printf '[[spec]\nname = \n' > "$work/bad.toml"
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/pending" "$work/bad.toml" 2>/dev/null; then echo "garbled configuration accepted"; exit 1; fi
+head -n 7 "$work/limits.toml" > "$work/short.toml"
+grep -v efficiency "$work/pending" > "$work/pending_short"
+if python3 "$script" "$work/table2.md" "$work/README.md" --pending "$work/pending_short" "$work/short.toml" 2>"$work/err"; then echo "row without a name accepted"; exit 1; fi
+grep -q 'no configuration names the row: efficiency' "$work/err" || { echo "wrong refusal for a row without a name"; exit 1; }
 exit 0

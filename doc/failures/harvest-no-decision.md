@@ -16,8 +16,10 @@ The power-on reset released at about 3.5 µs with the rail near 1.85 V, after th
 
 ## Cause
 
-Not established. The late release is the POR's known delay on a slow ramp (por_release). The rail's fall after the release is the calibrating load against the start-up rectifier's 1.5 µA. Why valid stays low was not traced: the comparator's new valid path (a slow stage biased at about 40 nA) on a falling rail, and the DAC's start-up, are the first suspects; neither was probed in the whole circuit.
+valid waits for the comparator's delay bias. The valid stage discharges dl only through xdl_l, whose gate is the diode node of a static string of sixteen 0.42 x 16 µm pfets in series into an nfet diode (about 40 nA at tt when settled). From zero charge that string takes microseconds to carry its current, because about 40 MΩ of string charge about 0.9 pF of its own channels, and until it does dl stays high and valid stays low. valid is the logic's only clock, so the climb never starts, whatever charges the rail. The comparator and hold benches start from a bias already at its operating point and cannot see this. The late release itself is the POR's known delay on a slow ramp (por_release), and the rail's fall after the release is the calibrating load against the start-up rectifier's 1.5 µA.
+
+The path is read from the netlist and the start-up time is estimated from the string's resistance and channel capacitance. The whole circuit was not probed at the string's node, and no project bench starts the comparator from zero charge.
 
 ## Fix
 
-None yet. function_tt, function and vout_8dbm stay pending.
+None yet. The logic's clock path must not hang on an analog bias, either through a valid taken from the latch's own completion through kit cells or through a state clocked from clk. function_tt, function, vout_8dbm, efficiency_5dbm, startup_10dbm and rail_low_10dbm stay pending.
